@@ -36,7 +36,7 @@ xmod mode mode_s vdd 0 sg13g2_buf_1
 
 xdut clk rst_n mode ckp ckn
 + rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7
-+ up0 up1 up2 up3 up4 up5 up6 up7 un0 un1 un2 un3 un4 un5 un6 un7 vddc 0 clkgen
++ up0 up1 up2 up3 up4 up5 up6 up7 un0 un1 un2 un3 un4 un5 un6 un7 rs_n vddc 0 clkgen
 
 * loads: each phase line = gates of 8 switches W = 4 um L = 0.13 um (one device, ng = 8, w = 32 um)
 * with channels at 0.22 V, plus 20 fF of wire; ckp, ckn = 22 switches W = 8 um + 50 fF
@@ -50,6 +50,8 @@ xw g 0 cparasitic c=50f
 .ends
 xlckp ckp vch lck
 xlckn ckn vch lck
+* rs_n: the fast-settle timer's switch gate (cells/fsgen) and wire
+xlrs rs_n vch lline
 xlrp0 rp0 vch lline
 xlrp1 rp1 vch lline
 xlrp2 rp2 vch lline

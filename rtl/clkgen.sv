@@ -7,6 +7,7 @@
 //   up[d], un[d] : the same for the up-converter, rotated by n_k whole slots:
 //           up[d] high in slot s iff d = k*(s - n_k) mod 8, i.e. d_up = d - k*n_k mod 8.
 //   ckp, ckn : non-overlapping re-timing clocks, ckp in the clk-high half, ckn in the clk-low half.
+//   rs_n     : the synchronised reset, low in reset (the analog fast-settle timer starts at its rise).
 //
 // Structure (lean, DR5/DR7/DR8 of the design review):
 //   rst_n, mode -> two-flop synchronisers (dfrbpq); reset asserts at once, releases on an edge.
@@ -38,7 +39,8 @@ module clkgen #(
     output logic [7:0] rp,     // down-converter phases, around the ckp halves
     output logic [7:0] rn,     // down-converter phases, around the ckn halves
     output logic [7:0] up,     // up-converter phases, around the ckp halves
-    output logic [7:0] un      // up-converter phases, around the ckn halves
+    output logic [7:0] un,     // up-converter phases, around the ckn halves
+    output logic       rs_n    // synchronised reset, active low (cells/fsgen, DR23)
 );
 
   // up offset per mode: k*n_k mod 8
@@ -60,7 +62,7 @@ module clkgen #(
   logic clk_l;    // the latches' gate
   (* keep *) sg13g2_buf_1         u_clkf  (.X(clk_f),  .A(clk));
   (* keep *) sg13g2_inv_2         u_clklb (.Y(clk_lb), .A(clk_f));
-  (* keep *) sg13g2_dlygate4sd1_1 u_clkl  (.X(clk_l),  .A(clk));
+  (* keep *) sg13g2_buf_1         u_clkl  (.X(clk_l),  .A(clk));
 
   // ---------------------------------------------------------------------------------------------
   // Synchronisers: rst_n asserts at once and releases on a clock edge; mode passes two flops.
@@ -69,6 +71,7 @@ module clkgen #(
   always_ff @(posedge clk_lb or negedge rst_n)
     if (!rst_n) {rs2, rs1} <= 2'b00;
     else        {rs2, rs1} <= {rs1, rst_n};  // rst_n is high here (no tie cell needed)
+  (* keep *) sg13g2_buf_1 u_rs (.X(rs_n), .A(rs2));
 
   logic ms1, ms2;  // mode synchroniser; ms2 = mode of the next step of the counter
   always_ff @(posedge clk_lb or negedge rst_n)

@@ -4,7 +4,7 @@
 Usage: v2spice.py NETLIST.v KIT_STDCELL.spice OUT.spice
 
 The subcircuit has the fixed pin order
-  .subckt clkgen clk rst_n mode ckp ckn rp0..rp7 rn0..rn7 up0..up7 un0..un7 vdd vss
+  .subckt clkgen clk rst_n mode ckp ckn rp0..rp7 rn0..rn7 up0..up7 un0..un7 rs_n vdd vss
 Each cell instance takes its pin order from the kit's spice library; VDD/VSS go to vdd/vss.
 `assign` statements merge nets; constants 1'b0/1'b1 go to vss/vdd. Prints the cell counts and the
 MOS count of the subcircuit (MOS per cell counted from the kit's spice library).
@@ -14,7 +14,7 @@ import sys
 from collections import Counter
 
 PORTS = (["clk", "rst_n", "mode", "ckp", "ckn"]
-         + [f"{b}{i}" for b in ("rp", "rn", "up", "un") for i in range(8)])
+         + [f"{b}{i}" for b in ("rp", "rn", "up", "un") for i in range(8)] + ["rs_n"])
 
 
 def kit_cells(path):

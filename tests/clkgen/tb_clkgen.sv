@@ -4,7 +4,8 @@
 //
 //   +test=fails    random mode changes and resets over both modes (fixed seed +seed=N);
 //                  every slot's rp/up (ckp half), rn/un (ckn half), ckp/ckn checked against the
-//                  model; prints "fails = N"
+//                  model; rs_n low in reset and high from three periods after the release;
+//                  prints "fails = N"
 //   +test=reset_x  power-up with every input unknown, reset with the clock running, release;
 //                  every output sampled each 50 ps for 100 slots after release, and again after
 //                  a second reset; prints "reset_x = N" (X or Z output samples)
@@ -32,16 +33,16 @@ module tb_clkgen;
   logic rst_n, mode;             // inputs of the clock generator
   logic rst_e, mode_e;           // model inputs: edges just before the DUT's
   logic rst_l, mode_l;           // model inputs: edges just after the DUT's
-  wire        ckp, ckn;
+  wire        ckp, ckn, rs_n;
   wire [7:0]  rp, rn, up, un;
   wire [7:0]  rp_e, up_e, rp_l, up_l;
 
 `ifdef GATE
   clkgen dut (.clk(clk), .rst_n(rst_n), .mode(mode), .ckp(ckp), .ckn(ckn),
-              .rp(rp), .rn(rn), .up(up), .un(un));
+              .rp(rp), .rn(rn), .up(up), .un(un), .rs_n(rs_n));
 `else
   clkgen #(.ROT1(ROT1), .ROT3(ROT3)) dut (.clk(clk), .rst_n(rst_n), .mode(mode), .ckp(ckp),
-              .ckn(ckn), .rp(rp), .rn(rn), .up(up), .un(un));
+              .ckn(ckn), .rp(rp), .rn(rn), .up(up), .un(un), .rs_n(rs_n));
 `endif
   clkgen_ref #(.ROT1(ROT1), .ROT3(ROT3)) ref_e (.clk(clk), .rst_n(rst_e), .mode(mode_e),
               .rp_exp(rp_e), .up_exp(up_e));
@@ -76,6 +77,16 @@ module tb_clkgen;
   realtime t_rst_fall = -1.0e9;
 
   always @(negedge rst_n) t_rst_fall = $realtime;
+
+  // the synchronised reset: low while rst_n is low, high from three periods after the release
+  int rs_err = 0;
+  realtime t_rst_rise = -1.0e9;
+  always @(posedge rst_n) t_rst_rise = $realtime;
+  always @(posedge clk) begin
+    #(T / 4.0);
+    if (chk_en && rst_n === 1'b0 && $realtime - t_rst_fall > 0.1 && rs_n !== 1'b0) rs_err++;
+    if (chk_en && rst_n === 1'b1 && $realtime - t_rst_rise > 3.0 * T && rs_n !== 1'b1) rs_err++;
+  end
 
   function automatic bit ok1(input logic [7:0] v);
     return !$isunknown(v) && $countones(v) == 1;
@@ -139,18 +150,18 @@ module tb_clkgen;
       end
     end
     repeat (20) @(posedge clk);
-    $display("clkgen bench: %0d checks, %0d model misses, %0d not one-hot, %0d ckp/ckn errors",
-             nchecks, bad_e, onehot_err, ck_err);
-    $display("fails = %0d", bad_e + onehot_err + ck_err);
+    $display("clkgen bench: %0d checks, %0d model misses, %0d not one-hot, %0d ckp/ckn errors, %0d rs_n errors",
+             nchecks, bad_e, onehot_err, ck_err, rs_err);
+    $display("fails = %0d", bad_e + onehot_err + ck_err + rs_err);
   endtask
 
   // ---- +test=reset_x ----
   int n_x = 0;
   bit count_x = 0;
   always #0.05 if (count_x) begin
-    logic [33:0] v;
-    v = {ckp, ckn, rp, rn, up, un};
-    for (int i = 0; i < 34; i++) if (v[i] === 1'bx || v[i] === 1'bz) n_x++;
+    logic [34:0] v;
+    v = {rs_n, ckp, ckn, rp, rn, up, un};
+    for (int i = 0; i < 35; i++) if (v[i] === 1'bx || v[i] === 1'bz) n_x++;
   end
   task automatic test_reset_x();
     repeat (2) @(posedge clk);  // every input unknown since power-up
