@@ -19,9 +19,26 @@ Figures (differential output, volts peak):
                 20 log10 |on - leak| / |leak| (the residual above the tone-free bin);
                 power_mw = vdd * mean supply current over the en = 1 windows;
                 loop_gain_db, loop_phase_deg = the complex loop gain L = off / (on - leak) - 1 at
-                k*fLO, as the whole circuit closes it (images included; 0 deg is negative feedback).
+                k*fLO, as the whole circuit closes it (images included; 0 deg is negative feedback);
+                k = 3 also spur5_dbv, the output at 5fLO in the on window (the 5fLO image, DR14),
+                and spur5_over_res_db, that spur against the residual.
   gain40:       gain_db = the lower of 20 log10 |out/emf| at the two tones; gain_lo_db, gain_hi_db.
+  blocker:      small tones (the EMF columns hold them alone) in windows ref (no blocker) and blk
+                (with the blocker at k*fLO): blk_loss_db = the larger drop of a small tone's gain;
+                blk_rej_db = 20 log10 |off| / |blk - ref| at k*fLO (the notch depth at the
+                blocker's level; ref's bin at k*fLO is its tone-free output). No stationarity
+                check: halves of these windows are not whole periods of every tone.
   both:         run_minutes = wall time from the deck (run.sp) written to its data written (DR8).
+
+Stationarity (DR13): a figure read from a window in which the circuit is still settling is no
+figure. Each notch window is split into two halves (each whole LO periods); the script stops with
+an error, after printing what it found as notes, when
+  - on:   the residual |on - leak| of the two halves differs by more than 0.5 dB;
+  - off:  |off| of the two halves differs by more than 0.5 dB;
+  - leak: the two halves' phasors differ by more than a tenth of the residual;
+  - any:  the mean of the output drifts between the halves so fast that the drift alone puts more
+          than a tenth of the figure it is used for into the k*fLO bin (a ramp of slope s puts
+          |s| / (pi f) there): a tone on a decaying offset.
 """
 import cmath
 import math
@@ -30,8 +47,10 @@ import sys
 
 import wrdata
 
-USAGE = "usage: dft.py notch|gain40 DECKNAME (run with SIGNOFF_DIR set to the run folder)"
+USAGE = "usage: dft.py notch|gain40|blocker DECKNAME (run with SIGNOFF_DIR set to the run folder)"
 POINTS_PER_PERIOD = 64  # uniform resampling density of the highest frequency analysed
+STATION_DB = 0.5        # largest change of a window's figure between its halves (DR13)
+STATION_REL = 0.1       # largest leak change or drift error, as a share of the figure it bears on
 
 
 def fail(msg):
@@ -144,12 +163,32 @@ def db(x):
     return 20 * math.log10(x) if x > 0 else -400.0
 
 
+def mean(t, y, start, stop):
+    n = 1024
+    tq = [start + (i + 0.5) * (stop - start) / n for i in range(n)]
+    return sum(interp(t, y, tq)) / n
+
+
+def halves(t, y, win, f, flo):
+    """Phasors at f of the window's two halves and the drift error: the bin error that the change
+    of the mean between the halves, taken as a ramp, puts at f."""
+    start, stop, _ = win
+    mid = (start + stop) / 2
+    cycles = (mid - start) * flo
+    if abs(cycles - round(cycles)) > 1e-3 or round(cycles) < 1:
+        fail(f"a half of window [{start:g}, {stop:g}] is {cycles:.4f} LO periods: not whole (stationarity check)")
+    p = [bin_phasor(t, y, a, b, f, f) for a, b in ((start, mid), (mid, stop))]
+    slope = (mean(t, y, mid, stop) - mean(t, y, start, mid)) / (mid - start)
+    return p[0], p[1], abs(slope) / (math.pi * f)
+
+
 def notch(head, windows, d):
     for w in ("leak", "on", "off"):
         if w not in windows:
             fail(f"window '{w}' missing from run.log")
         check_window(w, windows[w], head, d)
-    f = head["k"] * head["fclk"] / 8
+    flo = head["fclk"] / 8
+    f = head["k"] * flo
     for w in ("on", "off"):
         # the phasors compare only if every window starts at the same phase of k*fLO
         offset = (windows[w][0] - windows["leak"][0]) * f
@@ -160,6 +199,28 @@ def notch(head, windows, d):
     residual = abs(ph["on"] - ph["leak"])
     if residual == 0:
         fail("the on window's residual is exactly zero: the output did not move")
+    # stationarity of every window (DR13)
+    h = {w: halves(d["t"], out, windows[w], f, flo) for w in ("leak", "on", "off")}
+    on_db = abs(db(abs(h["on"][0] - ph["leak"])) - db(abs(h["on"][1] - ph["leak"])))
+    off_db = abs(db(abs(h["off"][0])) - db(abs(h["off"][1])))
+    leak_rel = abs(h["leak"][0] - h["leak"][1]) / residual
+    drift = {"leak": h["leak"][2] / residual, "on": h["on"][2] / residual, "off": h["off"][2] / abs(ph["off"])}
+    print(f"note: halves: on {on_db:.3f} dB, off {off_db:.3f} dB, leak change {leak_rel:.4f} of the residual; "
+          f"drift errors leak {drift['leak']:.4f}, on {drift['on']:.4f} of the residual, off {drift['off']:.4f} of off")
+    bad = []
+    if on_db > STATION_DB:
+        bad.append(f"the on window's residual changes {on_db:.2f} dB between its halves (limit {STATION_DB})")
+    if off_db > STATION_DB:
+        bad.append(f"the off window changes {off_db:.2f} dB between its halves (limit {STATION_DB})")
+    if leak_rel > STATION_REL:
+        bad.append(f"the leak window changes by {leak_rel:.3f} of the residual between its halves (limit {STATION_REL})")
+    for w, e in drift.items():
+        if e > STATION_REL:
+            bad.append(f"the {w} window's mean drifts: {e:.3f} of its figure in the bin (limit {STATION_REL})")
+    if bad:
+        fail("window not stationary: " + "; ".join(bad))
+    print(f"on_halves_db = {on_db:.3f}")
+    print(f"off_halves_db = {off_db:.3f}")
     print(f"rej_db = {db(abs(ph['off']) / residual):.3f}")
     print(f"off_dbv = {db(abs(ph['off'])):.3f}")
     print(f"on_dbv = {db(residual):.3f}")
@@ -169,13 +230,16 @@ def notch(head, windows, d):
     loop = ph["off"] / (ph["on"] - ph["leak"]) - 1
     print(f"loop_gain_db = {db(abs(loop)):.3f}")
     print(f"loop_phase_deg = {math.degrees(cmath.phase(loop)):.2f}")
+    if head["k"] == 3:
+        s5 = abs(bin_phasor(d["t"], out, windows["on"][0], windows["on"][1], 5 * flo, 5 * flo))
+        print(f"spur5_dbv = {db(s5):.3f}")
+        print(f"spur5_over_res_db = {db(s5 / residual):.3f}")
     # time-weighted mean supply current over the en = 1 windows
     tw = []
     for w in ("leak", "on"):
         s, e, _ = windows[w]
-        tq = [s + (i + 0.5) * (e - s) / 4096 for i in range(4096)]
-        tw.append(sum(interp(d["t"], d["ivdd"], tq)) / 4096)
-    power = -head["vdd"] * sum(tw) / len(tw) * 1e3
+        tw.append(mean(d["t"], d["ivdd"], s, e) * (e - s))
+    power = -head["vdd"] * sum(tw) / sum(windows[w][1] - windows[w][0] for w in ("leak", "on")) * 1e3
     if power <= 0:
         fail(f"supply current has the wrong sign ({power:.3f} mW): i(vdd) must flow into the circuit")
     print(f"power_mw = {power:.3f}")
@@ -201,8 +265,37 @@ def gain40(head, windows, d):
     print(f"gain_db = {min(gains):.3f}")
 
 
+def blocker(head, windows, d):
+    for w in ("ref", "blk", "off"):
+        if w not in windows:
+            fail(f"window '{w}' missing from run.log")
+        check_window(w, windows[w], head, d)
+        if len(windows[w][2]) != 2:
+            fail(f"blocker's window {w} needs its two small-tone frequencies")
+    f = head["k"] * head["fclk"] / 8
+    out, emf = diff(d, "outp", "outn"), diff(d, "emfp", "emfn")
+    losses = []
+    for tone in windows["ref"][2]:
+        g = []
+        for w in ("ref", "blk"):
+            s, e, _ = windows[w]
+            ve = bin_phasor(d["t"], emf, s, e, tone, max(tone, f))
+            if abs(ve) == 0:
+                fail(f"no small tone at {tone:g} Hz in the EMF columns")
+            g.append(db(abs(bin_phasor(d["t"], out, s, e, tone, max(tone, f))) / abs(ve)))
+        print(f"small_gain_{tone / 1e6:g}mhz_db = {g[0]:.3f}")
+        losses.append(g[0] - g[1])
+    ph = {w: bin_phasor(d["t"], out, windows[w][0], windows[w][1], f, f) for w in ("ref", "blk", "off")}
+    residual = abs(ph["blk"] - ph["ref"])
+    if residual == 0:
+        fail("the blocker's residual is exactly zero: the output did not move")
+    print(f"blk_off_dbv = {db(abs(ph['off'])):.3f}")
+    print(f"blk_rej_db = {db(abs(ph['off']) / residual):.3f}")
+    print(f"blk_loss_db = {max(losses):.3f}")
+
+
 def main():
-    if len(sys.argv) != 3 or sys.argv[1] not in ("notch", "gain40"):
+    if len(sys.argv) != 3 or sys.argv[1] not in ("notch", "gain40", "blocker"):
         fail(USAGE)
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -212,7 +305,7 @@ def main():
         fail(f"unknown mode k {head['k']:g} (must be 1 or 3)")
     data = os.path.join(folder, sys.argv[2] + ".dat")
     d = read_data(data)
-    {"notch": notch, "gain40": gain40}[sys.argv[1]](head, windows, d)
+    {"notch": notch, "gain40": gain40, "blocker": blocker}[sys.argv[1]](head, windows, d)
     # the run's cost (DR8): wall time from the deck written (run.sp) to its data written
     deck = os.path.join(folder, "run.sp")
     if os.path.exists(deck):

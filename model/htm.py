@@ -122,6 +122,62 @@ def baseband_figures(l0, fb_hz, phi0_deg=0.0, delay_s=0.6e-9, offset_hz=40e6, sp
     return peak, skirt, depth
 
 
+def baseband_filter(delta_hz, fb_hz):
+    """G(delta) = 1 / (1 + j delta / fb): the baseband RC pole, at a (signed) baseband frequency."""
+    return 1 / (1 + 1j * delta_hz / fb_hz)
+
+
+def _rf(x_hz, poles_hz, delay_s):
+    """H at a signed frequency: H(-x) = conj(H(x)) for a real RF path."""
+    h = rf_response(abs(x_hz), poles_hz, delay_s)
+    return h if x_hz >= 0 else h.conjugate()
+
+
+def closed_loop(f_hz, l0, k, fb_hz, n=N_PATHS, flo_hz=62.5e6, psi_deg=0.0, poles_hz=(),
+                delay_s=0.0, l_terms=20):
+    """On/off transfer T(f) of the canceler at an input frequency f, both sidebands (DR20).
+
+    Each LO line c = k + lN (c < 0: a line at negative frequency) takes the input's positive-
+    frequency part to the baseband at f - c*fLO, and the negative-frequency part to -f - c*fLO;
+    each such baseband sees its own harmonic images (the notch's sum over m), and all of them
+    return to the output at f:
+
+        T(f) = 1 / (1 + sum_c [Q_c(f) + conj(Q_c(-f))]),
+        Q_c(x) = L_c(x) / (1 + sum_{m != c} L_m(x - c fLO)),
+        L_m(delta) = L0 (A_m / A_k)^2 H(m fLO + delta) / |H(k fLO)| G(delta) e^{j psi}.
+
+    psi is the slot rotation (it acts with opposite signs on the two sidebands); the RF path's own
+    phase lives in H. At f = k fLO this is 1 / rejection, the same figure as rejection()."""
+    ak = amplitude(0, k, n)
+    hk = abs(rf_response(k * flo_hz, poles_hz, delay_s))
+    rot = cmath.exp(1j * math.radians(psi_deg))
+    lines = [(harmonic(l, k, n), (amplitude(l, k, n) / ak) ** 2) for l in range(-l_terms, l_terms + 1)]
+
+    def q(x):
+        total = 0
+        for c, wc in lines:
+            delta = x - c * flo_hz
+            g = baseband_filter(delta, fb_hz) * rot * l0 / hk
+            lc = wc * _rf(x, poles_hz, delay_s) * g
+            others = sum(wm * _rf(m * flo_hz + delta, poles_hz, delay_s) for m, wm in lines if m != c) * g
+            total += lc / (1 + others)
+        return total
+
+    return 1 / (1 + q(f_hz) + q(-f_hz).conjugate())
+
+
+def sweep_figures(l0, k, fb_hz, flo_hz=62.5e6, psi_deg=0.0, poles_hz=(), delay_s=0.0,
+                  fmax_hz=250e6, points=251, offset_hz=40e6, l_terms=20):
+    """Peaking (dB of |T| above 0 over 0-fmax, both sidebands) and the lower of the gains
+    20 log10 |T| at k*fLO -+ offset (DR20)."""
+    kw = dict(flo_hz=flo_hz, psi_deg=psi_deg, poles_hz=poles_hz, delay_s=delay_s, l_terms=l_terms)
+    peak = max(20 * math.log10(abs(closed_loop(fmax_hz * (i + 0.5) / points, l0, k, fb_hz, **kw)))
+               for i in range(points))
+    skirt = min(20 * math.log10(abs(closed_loop(k * flo_hz + s * offset_hz, l0, k, fb_hz, **kw)))
+                for s in (-1, 1))
+    return peak, skirt
+
+
 def main():
     for k in (1, 3):
         print(f"k = {k}: A_k = {amplitude(0, k):.4f}  r = {flat_image_ratio(k):.4f}  "

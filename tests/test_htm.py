@@ -71,3 +71,40 @@ def test_baseband_equivalent_against_the_architecture():
 def test_sinc_is_normalised():
     assert htm.sinc(0) == 1.0
     assert htm.sinc(0.5) == pytest.approx(2 / math.pi)
+
+
+# ---- both sidebands over 0-250 MHz (DR20) ----
+
+@pytest.mark.parametrize("k,l0", [(1, 30), (3, 15)])
+def test_closed_loop_at_the_notch_is_the_rejection(k, l0):
+    """T(k fLO) with both sidebands and every image equals 1 / rejection of the harmonic sums."""
+    t = htm.closed_loop(k * 62.5e6, l0, k, 0.4e6)
+    assert 1 / abs(t) == pytest.approx(htm.rejection(l0, k, l_terms=20), rel=2e-3)
+
+
+def test_rotation_lifts_the_band_below_flo():
+    """DR20: one slot (45 deg) at L0 = 40, fb = 0.4 MHz, fLO = 50 MHz lifts the on/off gain below
+    25 MHz by 3.9-6 dB: by hand at 10 MHz, L = 40 j [0.01 e^{j45} - 0.00667 e^{-j45}] = -0.47 +
+    0.094j, |1/(1 + L)| = 1.86 (5.4 dB); the opposite rotation dips instead (1/1.47: -3.3 dB);
+    with no rotation L = 0.133j by the same sum (-0.08 dB), and the harmonic images add ~0.15 dB."""
+    up = 20 * math.log10(abs(htm.closed_loop(10e6, 40, 1, 0.4e6, flo_hz=50e6, psi_deg=45)))
+    down = 20 * math.log10(abs(htm.closed_loop(10e6, 40, 1, 0.4e6, flo_hz=50e6, psi_deg=-45)))
+    flat = 20 * math.log10(abs(htm.closed_loop(10e6, 40, 1, 0.4e6, flo_hz=50e6, psi_deg=0)))
+    assert up == pytest.approx(5.4, abs=0.15)
+    assert down == pytest.approx(-3.3, abs=0.15)
+    assert abs(flat) < 0.3
+
+
+def test_rf_phase_acts_alike_on_both_sidebands():
+    """A loop phase from the RF path (a delay) does not lift the band below fLO as a rotation of
+    the same angle at fLO does: 45 deg of delay at 50 MHz (2.5 ns) moves 10 MHz by < 1 dB."""
+    t = htm.closed_loop(10e6, 40, 1, 0.4e6, flo_hz=50e6, delay_s=2.5e-9)
+    assert abs(20 * math.log10(abs(t))) < 1.0
+
+
+def test_sweep_figures_plan_point():
+    """The plan's point (L0 = 30, fb = 0.4 MHz, no rotation, 0.6 ns): both-sideband peaking below
+    1.5 dB and the +-40 MHz gain within 1 dB of off."""
+    peak, skirt = htm.sweep_figures(30, 1, 0.4e6, delay_s=0.6e-9, points=101)
+    assert peak < 1.5
+    assert skirt > -1.0
