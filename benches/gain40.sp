@@ -1,8 +1,9 @@
 gain40: gain from the source EMF to the output at fLO - 40 MHz and fLO + 40 MHz, canceler on (transistors)
 * fclk = 500 MHz, fLO = 62.5 MHz, mode 0, en = 1. Two tones of -30 dBm available each (20 mV peak
-* differential EMF) at 22.5 and 102.5 MHz start at 0 and run through; after 48 ns of settling the
-* 400 ns window [48, 448] ns holds 9 and 41 of their periods and 25 LO periods, so the single-bin
-* DFT of benches/dft.py is coherent for both. gain_db is the lower of the two gains.
+* differential EMF) at 22.5 and 102.5 MHz start at 0 and run through. The window [144, 544] ns
+* starts after fs has fallen (80-130 ns after the reset's release, DR23) and holds 9 and 41 of their
+* periods and 25 LO periods, so the single-bin DFT of benches/dft.py is coherent for both.
+* gain_db is the lower of the two gains.
 .include ../cells/rodeo_top.spice
 * whole-circuit transient: trapezoidal, reltol 1e-3, KLU (as notch; README, cost)
 .options reltol=1e-3 method=trapezoidal klu
@@ -27,9 +28,9 @@ cln outn 0 250f
 xtop inp inn outp outn clk mode en rst_n vdd 0 rodeo_top
 .control
 save v(outp) v(outn) v(emfp1) v(emfn1) i(vdd) v(clk) v(xtop.rp0)
-tran 20p 448n 0 50p
+tran 20p 544n 0 50p
 wrdata gain40.dat v(outp) v(outn) v(emfp1) v(emfn1) i(vdd) v(clk) v(xtop.rp0)
 echo "dft: fclk=500e6 k=1"
-echo "dft: window on 48e-9 448e-9 22.5e6 102.5e6"
+echo "dft: window on 144e-9 544e-9 22.5e6 102.5e6"
 .endc
 .end

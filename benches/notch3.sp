@@ -2,16 +2,17 @@ notch3: 3fLO-mode notch of the whole canceler at fclk = 500 MHz, canceler on aga
 * Whole circuit as transistors: every analog block from cells/, the clock generator's synthesised
 * netlist as kit standard cells (rodeo_top). 50 ohm differential source (25 ohm a side) with the
 * board's 1 nF coupling capacitors, a real clock edge through a kit buffer, 250 fF per output.
-* One run, windows of 4 LO periods (64 ns), all starting on LO-period boundaries so that their
-* phasors at 3fLO compare:
-*   leak [ 64,128] ns  en = 1, no tone: the tone-free output at 3fLO (offsets, clock leakage)
-*   tone starts at 128 ns (-30 dBm available, 20 mV peak differential EMF, exactly at 3fLO = 187.5 MHz)
-*   on   [224,288] ns  en = 1, 96 ns after the tone starts (closed-loop tau is 10-25 ns)
-*   en -> 0 at 288 ns: each bb pair is shorted, the differential loop opens
-*   off  [304,368] ns  en = 0
+* Windows on LO-period boundaries, so that their phasors at 3fLO compare; the clock generator's reset
+* is released at 4 ns and fs (fast settle, DR23) falls 80-130 ns later:
+*   leak [144,176] ns  en = 1, no tone: the tone-free output at 3fLO (offsets, clock leakage)
+*   tone starts at 176 ns (-30 dBm available, 20 mV peak differential EMF, exactly at 3fLO)
+*   on   [272,336] ns  en = 1, 96 ns after the tone starts (closed-loop tau is 10-25 ns)
+*   en -> 0 at 336 ns: each bb pair is shorted, the differential loop opens
+*   off  [352,384] ns  en = 0
 * The on window comes before en = 0 so that the baseband holds the offsets it settled to with the
 * loop running (second design review, case 4). benches/dft.py turns the windows into rej_db,
-* power_mw and the leakage; it fails on a window that is not coherent or a clock that is missing.
+* power_mw and the leakage; it refuses a window that is not coherent or not stationary, or a
+* clock that is missing.
 .include ../cells/rodeo_top.spice
 * whole-circuit transient: trapezoidal integration, reltol 1e-3 and the KLU solver halve the run
 * time against the block benches' gear/1e-4 (measured on 24 ns of this deck: 3 636 against 10 668
@@ -22,8 +23,8 @@ notch3: 3fLO-mode notch of the whole canceler at fclk = 500 MHz, canceler on aga
 vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
 * source: EMF split in antiphase, 25 ohm a side, 1 nF board capacitor a side
-vemfp emfp 0 dc 0 sin(0 {atone/2} {3*flo} 128n)
-vemfn emfn 0 dc 0 sin(0 {-atone/2} {3*flo} 128n)
+vemfp emfp 0 dc 0 sin(0 {atone/2} {3*flo} 176n)
+vemfn emfn 0 dc 0 sin(0 {-atone/2} {3*flo} 176n)
 rsp emfp srcp 25
 rsn emfn srcn 25
 cbp srcp inp 1n
@@ -31,21 +32,21 @@ cbn srcn inn 1n
 * master clock: 50 ps source edges, then a kit buffer: real edges at the clk pin
 vclk clks 0 pulse(0 {vdd} {0.5/fclk} 50p 50p {0.5/fclk-50p} {1/fclk})
 xclk clk clks vb 0 sg13g2_buf_4
-* pins: reset released at 4 ns, mode 1 (3fLO), en = 1 until 288 ns
+* pins: reset released at 4 ns, mode 1 (3fLO), en = 1 until 336 ns
 vrst rst_n 0 pwl(0 0 4n 0 4.05n {vdd})
 vmode mode 0 {vdd}
-ven en 0 pwl(0 {vdd} 288n {vdd} 288.05n 0)
+ven en 0 pwl(0 {vdd} 336n {vdd} 336.05n 0)
 * next stage: 250 fF per output
 clp outp 0 250f
 cln outn 0 250f
 xtop inp inn outp outn clk mode en rst_n vdd 0 rodeo_top
 .control
 save v(outp) v(outn) v(emfp) v(emfn) i(vdd) v(clk) v(xtop.rp0)
-tran 20p 368n 0 50p
+tran 20p 384n 0 50p
 wrdata notch3.dat v(outp) v(outn) v(emfp) v(emfn) i(vdd) v(clk) v(xtop.rp0)
 echo "dft: fclk=500e6 k=3"
-echo "dft: window leak 64e-9 128e-9 187.5e6"
-echo "dft: window on 224e-9 288e-9 187.5e6"
-echo "dft: window off 304e-9 368e-9 187.5e6"
+echo "dft: window leak 144e-9 176e-9 187.5e6"
+echo "dft: window on 272e-9 336e-9 187.5e6"
+echo "dft: window off 352e-9 384e-9 187.5e6"
 .endc
 .end
