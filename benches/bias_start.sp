@@ -4,7 +4,7 @@ bias start-up: supply ramp 0 -> vdd in 200 ns, run 2 us; reference current at th
 * and started = 0. Loads stand in for the blocks fed: upmix's replica PMOS diode on ibup, tia's NMOS
 * diode on ibtia, dcore's and bb's NMOS diodes on ibdc and ibbb; 0 V sources in the bench are ammeters.
 vsup vdd 0 dc {vdd} pwl(0 0 200n {vdd})
-xb vdd 0 ibup ibtia ibdc ibbb vx bias
+xb vdd 0 ibup ibtia ibdc ibbb iba ibf vx bias
 * ibup <- PMOS diode at vdd - VSG (upmix replica stand-in)
 xpup pd pd vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
 vmup pd ibup 0

@@ -12,7 +12,7 @@ xd outp outn iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 ckp ckn rp0 rp1 rp2
 + rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 ibdc vx vdd vss dcore
 xbb iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 en vcmref cma0
 + cma1 cma2 cma3 cmb0 cmb1 cmb2 cmb3 ibbb vx vdd vss bb
-xbias vdd vss ibup ibtia ibdc ibbb vx bias
+xbias vdd vss ibup ibtia ibdc ibbb iba ibf vx bias
 xu bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 tip tin ckp ckn up0 up1 up2 up3 up4 up5 up6 up7 un0 un1 un2 un3
 + un4 un5 un6 un7 ibup vcmref vdd vss upmix
 xt tip tin top ton fbp fbn ibtia vdd vss tia

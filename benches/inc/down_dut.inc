@@ -8,7 +8,7 @@ vdd_l vdd 0 {vdd}
 * amp_a stand-in: ~ 80 ohm source resistance per side (rppd, w = 4 um, 1.2 sq)
 xrsp srcp outp 0 rppd w=4u l=1.2u b=0
 xrsn srcn outn 0 rppd w=4u l=1.2u b=0
-xs vdds 0 ibup ibtia ibdc ibbb vx bias
+xs vdds 0 ibup ibtia ibdc ibbb iba ibf vx bias
 xd outp outn iod0 iod1 iod2 iod3 iod4 iod5 iod6 iod7 ckp ckn rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7
 + rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 ibdc vx vddd 0 dcore
 * ammeters between dcore and bb (bench probes): i(vmj) = current from dcore into iout[j]
