@@ -8,7 +8,8 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rodeo.toml
 
-.PHONY: all setup netlist gmid notch notch3 gain40 stab startup clk_margin test signoff count clean
+.PHONY: all setup netlist gmid notch notch3 gain40 stab startup clk_margin test signoff count clean \
+	blocker gain40_400 dr2_cmstep dr3_entoggle mm_range gain40_ss_cold crossed rot3_sweep
 
 all: netlist
 
@@ -33,6 +34,31 @@ gmid:
 # One whole-circuit bench at typical, as the sign-off runs it.
 notch notch3 gain40 stab startup clk_margin: netlist
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
+
+# Whole-circuit runs of the design review, recorded in the README (not rows; outside CI).
+blocker gain40_400 dr2_cmstep dr3_entoggle: netlist
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0 --out build/runs/$@
+gain40_ss_cold: netlist
+	$(SIGNOFF) sim $(CONFIG) gain40 --corner ss_cold --samples 0 --out build/runs/$@
+# one mismatch sample over 2 us (second review, case 4): SEED picks the sample
+SEED ?= 1
+mm_range: netlist
+	$(SIGNOFF) sim $(CONFIG) mm_range --corner tt --samples 1 --seed $(SEED) --out build/runs/mm_range_$(SEED)
+
+# ROT3 from all eight rotations: one notch3 run at tt each (DR14), JOBS at once
+rot3_sweep: netlist
+	bash scripts/rot_sweep.sh
+
+# Crossed corners (issue 2): the shortest bench of each block at the crossings of
+# benches/crossed.toml, one after the other; each run's figures go to build/crossed/BENCH_CORNER.log.
+CROSSED_BENCHES ?= bias_start fsgen fbgm_lin amp_a tia_stab up_path dcore_bb
+CROSSED_CORNERS ?= x_ss_cold_hv x_ff_hot_lv x_ss_hot_bcs x_ss_cold_bcs x_ff_cold_wcs
+crossed: netlist
+	@mkdir -p build/crossed
+	@for b in $(CROSSED_BENCHES); do for c in $(CROSSED_CORNERS); do \
+	  $(SIGNOFF) sim benches/crossed.toml $$b --corner $$c --out build/crossed/$${b}_$$c \
+	    > build/crossed/$${b}_$$c.log 2>&1 || { echo "crossed: $$b at $$c failed"; exit 1; }; \
+	  head -1 build/crossed/$${b}_$$c.log; done; done
 
 # pytest: the model (harmonic transfer matrix) and the benches' post scripts; then the clock
 # generator's DR5 sweep on its gate-level netlist (Icarus), which must find no failing point.

@@ -1,64 +1,71 @@
-bias start-up: supply ramp 0 -> vdd in 200 ns, run 2 us; reference current at the end against the operating point
-* The supply starts at 0 V (transient) while the separate .op uses its DC value {vdd} with a nodeset that
-* puts the beta multiplier in its conducting state. A dead (zero-current) start prints start_ratio ~ 0
-* and started = 0. Loads stand in for the blocks fed: upmix's replica PMOS diode on ibup, tia's NMOS
-* diode on ibtia, dcore's and bb's NMOS diodes on ibdc and ibbb; 0 V sources in the bench are ammeters.
+bias start-up: supply ramp 0 -> vdd in 200 ns, run 2 us; every output against the operating point
+* started = 1 when every output is within 2 % of its operating-point value at the end; settle_ns: last
+* time an output current leaves 1 % of its end value (settle_after_ramp_ns from the ramp's end);
+* vx_settle_ns: last time vx leaves 1 mV of its end value. Loads stand in for the blocks fed: PMOS diodes on the sinks (upmix on ibup, amp_a on iba, fbgm on ibf), NMOS diodes on the sources (tia
+* on ibtia, dcore on ibdc, bb on ibbb); 0 V sources are ammeters.
 vsup vdd 0 dc {vdd} pwl(0 0 200n {vdd})
 xb vdd 0 ibup ibtia ibdc ibbb iba ibf vx bias
-* ibup <- PMOS diode at vdd - VSG (upmix replica stand-in)
-xpup pd pd vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
-vmup pd ibup 0
-* ibtia -> NMOS diode (tia bias stand-in), ibdc/ibbb -> NMOS diodes as in dcore and bb
+xpup pup pup vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
+vmup pup ibup 0
+xpa pa pa vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
+vma pa iba 0
+xpf pf pf vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
+vmf pf ibf 0
 vmtia ibtia ntia 0
 xntia ntia ntia 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 vmdc ibdc ndc 0
 xndc ndc ndc 0 0 sg13_lv_nmos w=2.6u l=0.13u ng=1
 vmbb ibbb nbb 0
 xnbb nbb nbb 0 0 sg13_lv_nmos w=8u l=0.3u ng=2
-.nodeset v(xb.nb)=0.45 v(xb.pb)=0.6
+.nodeset v(xb.ng)=0.4 v(xb.pg)=0.75
 .control
 set noaskquit
 op
-if length(v(vx)) = 0
-  echo op_ok = 0
-else
-  echo op_ok = 1
+let ok = length(v(vx)) gt 0
+echo op_ok = $&ok
+foreach m vmup vmtia vmdc vmbb vma vmf
+  let op_$m = i($m)
 end
-let iop = i(vmtia)/2
-let iupop = i(vmup)
-set iopv = "$&iop"
-set iupv = "$&iupop"
-print iop*1e6 iupop*1e6 i(vmdc)*1e6 i(vmbb)*1e6 v(vx) v(xb.nb) v(xb.pb) v(xb.st)
-save i(vmtia) i(vmup) i(vmdc) i(vmbb) v(vx) i(vsup)
+let x = v(vx)*1e3
+set vxop = "$&x"
+save i(vmup) i(vmtia) i(vmdc) i(vmbb) i(vma) i(vmf) v(vx) i(vsup)
 tran 1n 2u
-meas tran iend avg i(vmtia) from=1.9u to=2u
-meas tran iupend avg i(vmup) from=1.9u to=2u
+let worst = 0
+foreach m vmup vmtia vmdc vmbb vma vmf
+  meas tran iend_$m avg i($m) from=1.9u to=2u
+  let dev = abs(iend_$m/op1.op_$m - 1)
+  if dev gt worst
+    let worst = dev
+  end
+  let x = iend_$m*1e6
+  echo i_$m = $&x
+end
 meas tran vxend avg v(vx) from=1.9u to=2u
 meas tran isup avg i(vsup) from=1.9u to=2u
-meas tran idcend avg i(vmdc) from=1.9u to=2u
-meas tran ibbend avg i(vmbb) from=1.9u to=2u
-let irefe = iend/2
-let ratio = irefe/$iopv
-let started = (ratio gt 0.98) and (ratio lt 1.02)
-let ithr = 0.99*irefe
-meas tran tset when i(vmtia)=ithr*2 cross=last
-let irefe_ua = irefe*1e6
-let iop_ua = $iopv*1e6
-let iup_ua = iupend*1e6
-let vx_mv = vxend*1e3
-let isup_ua = -isup*1e6
-let tset_ns = tset*1e9
-let idc_ua = idcend*1e6
-let ibb_ua = ibbend*1e6
-echo iref_end_ua = $&irefe_ua
-echo iref_op_ua = $&iop_ua
-echo start_ratio = $&ratio
+let started = worst lt 0.02
+* settle: last time an output current is off its end value by more than 1 %, or vx by more than 1 mV
+let tset = 0
+foreach m vmup vmtia vmdc vmbb vma vmf
+  let off = abs(i($m)/iend_$m - 1) gt 0.01
+  let t1 = vecmax(off*time)
+  if t1 gt tset
+    let tset = t1
+  end
+end
+let off = abs(v(vx) - vxend) gt 1e-3
+let tvx = vecmax(off*time)*1e9
+let tset = tset*1e9
+let tramp = tset - 200
+echo settle_after_ramp_ns = $&tramp
+echo vx_settle_ns = $&tvx
+let x = worst*100
+echo end_vs_op_worst_pct = $&x
 echo started = $&started
-echo ibup_end_ua = $&iup_ua
-echo vx_end_mv = $&vx_mv
-echo isupply_ua = $&isup_ua
-echo settle_1pct_ns = $&tset_ns
-echo ibdc_end_ua = $&idc_ua
-echo ibbb_end_ua = $&ibb_ua
+echo settle_ns = $&tset
+let x = vxend*1e3
+echo vx_end_mv = $&x
+let x = -isup*1e6
+echo isupply_ua = $&x
+echo vx_op_mv = $vxop
 .endc
 .end

@@ -1,12 +1,15 @@
-dc_down: DC table of the down path (DR1, DR10): clock frozen in slot d = 2, ckp half
-* dcore + bb + bias with the bench stand-ins of benches/inc/down_dut.inc. Frozen lines: ckp = rp2 = vdd,
-* every other phase at 0 (DC levels, as the kit drivers hold them). In this slot iout0/iout4 carry the
-* 7-unit cells, iout1/5/3/7 the 5-unit cells and iout2/iout6 none: the two extremes of the DC a path
-* receives. Prints VGS - Vth of every on switch, VDS - VDSsat of every stacked device (bias, dcore Gm
-* and replica loop, bb CG/sinks/mirrors/CM cancellation/CMFB), their minima, node levels, block
-* currents, and the CG input impedance (AC, 1 MHz) at iout0 (7-unit cell attached) and iout2 (none).
+dc_down: DC table, CG input impedance, Z_b, fb and pair 0's CMFB loop of the down path, clock frozen in slot 2
+* benches/inc/down_dut.inc with ckp = rp2 = vdd and every other phase line at 0 (as the kit drivers hold
+* them): iout0/iout4 carry the 7-unit cells, iout1/3/5/7 the 5-unit cells, iout2/6 none.
+*   op    VGS - Vth of every on switch, VDS - VDSsat of every stacked device (dcore, bb), their minima
+*   ac    CG input impedance at 1 MHz: iout0 (7-unit cell attached), iout2 (none); dcore's load on outp
+*   op/ac Z_b and fb of pair 0: +-10 uA between iout4 and iout0
+*   ac    pair 0's CMFB loop broken at cma0 -> cmb0 (Tian probe of down_dut.inc): unity gain, margin
+* The gm servo's errors: sp - vx (DC loop) and sm - sp (gm loop), both ~ 0 when it holds its target.
+.param vr0 = {vdd}
 .include inc/down_dut.inc
-vsrcp srcp 0 0.6
+.options klu
+vsrcp srcp 0 dc 0.6 ac 0
 vsrcn srcn 0 0.6
 ven en 0 {vdd}
 vckp ckp 0 {vdd}
@@ -27,10 +30,9 @@ vrn4 rn4 0 0
 vrn5 rn5 0 0
 vrn6 rn6 0 0
 vrn7 rn7 0 0
-* AC test currents for Zin (magnitudes switched in .control)
-iz0 0 iout0 dc 0 ac 1
+iz0 0 iout0 dc 0 ac 0
 iz2 0 iout2 dc 0 ac 0
-.nodeset v(xs.nb)=0.4 v(xs.pb)=0.6
+izd iout4 iout0 dc 0 ac 0
 .control
 set noaskquit
 op
@@ -39,762 +41,147 @@ if length(v(vx)) = 0
   quit
 end
 echo op_ok = 1
-let minov = 10000
-let ov = 1000*(@n.xd.xrtp1.nsg13_lv_nmos[vgs] - @n.xd.xrtp1.nsg13_lv_nmos[vth])
-echo ov_d_rtp1_mv = $&ov
-if ov lt minov
-  let minov = ov
-end
-let ov = 1000*(@n.xd.xrtp2.nsg13_lv_nmos[vgs] - @n.xd.xrtp2.nsg13_lv_nmos[vth])
-echo ov_d_rtp2_mv = $&ov
-if ov lt minov
-  let minov = ov
-end
-let ov = 1000*(@n.xd.xrtp3.nsg13_lv_nmos[vgs] - @n.xd.xrtp3.nsg13_lv_nmos[vth])
-echo ov_d_rtp3_mv = $&ov
-if ov lt minov
-  let minov = ov
-end
-let ov = 1000*(@n.xd.xrtp5.nsg13_lv_nmos[vgs] - @n.xd.xrtp5.nsg13_lv_nmos[vth])
-echo ov_d_rtp5_mv = $&ov
-if ov lt minov
-  let minov = ov
-end
-let ov = 1000*(@n.xd.xrtp6.nsg13_lv_nmos[vgs] - @n.xd.xrtp6.nsg13_lv_nmos[vth])
-echo ov_d_rtp6_mv = $&ov
-if ov lt minov
-  let minov = ov
-end
-let ov = 1000*(@n.xd.xrtp7.nsg13_lv_nmos[vgs] - @n.xd.xrtp7.nsg13_lv_nmos[vth])
-echo ov_d_rtp7_mv = $&ov
-if ov lt minov
-  let minov = ov
-end
-let ov = 1000*(@n.xd.xsp11.nsg13_lv_nmos[vgs] - @n.xd.xsp11.nsg13_lv_nmos[vth])
-echo ov_d_sp11_mv = $&ov
-if ov lt minov
-  let minov = ov
-end
-let ov = 1000*(@n.xd.xsp20.nsg13_lv_nmos[vgs] - @n.xd.xsp20.nsg13_lv_nmos[vth])
-echo ov_d_sp20_mv = $&ov
-if ov lt minov
-  let minov = ov
-end
-let ov = 1000*(@n.xd.xsp37.nsg13_lv_nmos[vgs] - @n.xd.xsp37.nsg13_lv_nmos[vth])
-echo ov_d_sp37_mv = $&ov
-if ov lt minov
-  let minov = ov
-end
-let ov = 1000*(@n.xd.xsp55.nsg13_lv_nmos[vgs] - @n.xd.xsp55.nsg13_lv_nmos[vth])
-echo ov_d_sp55_mv = $&ov
-if ov lt minov
-  let minov = ov
-end
-let ov = 1000*(@n.xd.xsp64.nsg13_lv_nmos[vgs] - @n.xd.xsp64.nsg13_lv_nmos[vth])
-echo ov_d_sp64_mv = $&ov
-if ov lt minov
-  let minov = ov
-end
-let ov = 1000*(@n.xd.xsp73.nsg13_lv_nmos[vgs] - @n.xd.xsp73.nsg13_lv_nmos[vth])
-echo ov_d_sp73_mv = $&ov
-if ov lt minov
-  let minov = ov
-end
-let minsat = 10000
-let sat = 1000*(@n.xd.xgn1.nsg13_lv_nmos[vds] - @n.xd.xgn1.nsg13_lv_nmos[vdss])
-echo sat_d_gn1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xgn2.nsg13_lv_nmos[vds] - @n.xd.xgn2.nsg13_lv_nmos[vdss])
-echo sat_d_gn2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xgn3.nsg13_lv_nmos[vds] - @n.xd.xgn3.nsg13_lv_nmos[vdss])
-echo sat_d_gn3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xgn5.nsg13_lv_nmos[vds] - @n.xd.xgn5.nsg13_lv_nmos[vdss])
-echo sat_d_gn5_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xgn6.nsg13_lv_nmos[vds] - @n.xd.xgn6.nsg13_lv_nmos[vdss])
-echo sat_d_gn6_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xgn7.nsg13_lv_nmos[vds] - @n.xd.xgn7.nsg13_lv_nmos[vdss])
-echo sat_d_gn7_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xmrn.nsg13_lv_nmos[vds] - @n.xd.xmrn.nsg13_lv_nmos[vdss])
-echo sat_d_mrn_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xmt.nsg13_lv_nmos[vds] - @n.xd.xmt.nsg13_lv_nmos[vdss])
-echo sat_d_mt_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xm1.nsg13_lv_nmos[vds] - @n.xd.xm1.nsg13_lv_nmos[vdss])
-echo sat_d_m1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xm2.nsg13_lv_nmos[vds] - @n.xd.xm2.nsg13_lv_nmos[vdss])
-echo sat_d_m2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcg0.nsg13_lv_nmos[vds] - @n.xbb.xmcg0.nsg13_lv_nmos[vdss])
-echo sat_b_mcg0_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcg1.nsg13_lv_nmos[vds] - @n.xbb.xmcg1.nsg13_lv_nmos[vdss])
-echo sat_b_mcg1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcg2.nsg13_lv_nmos[vds] - @n.xbb.xmcg2.nsg13_lv_nmos[vdss])
-echo sat_b_mcg2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcg3.nsg13_lv_nmos[vds] - @n.xbb.xmcg3.nsg13_lv_nmos[vdss])
-echo sat_b_mcg3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcg4.nsg13_lv_nmos[vds] - @n.xbb.xmcg4.nsg13_lv_nmos[vdss])
-echo sat_b_mcg4_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcg5.nsg13_lv_nmos[vds] - @n.xbb.xmcg5.nsg13_lv_nmos[vdss])
-echo sat_b_mcg5_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcg6.nsg13_lv_nmos[vds] - @n.xbb.xmcg6.nsg13_lv_nmos[vdss])
-echo sat_b_mcg6_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcg7.nsg13_lv_nmos[vds] - @n.xbb.xmcg7.nsg13_lv_nmos[vdss])
-echo sat_b_mcg7_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xms0.nsg13_lv_nmos[vds] - @n.xbb.xms0.nsg13_lv_nmos[vdss])
-echo sat_b_ms0_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xms1.nsg13_lv_nmos[vds] - @n.xbb.xms1.nsg13_lv_nmos[vdss])
-echo sat_b_ms1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xms2.nsg13_lv_nmos[vds] - @n.xbb.xms2.nsg13_lv_nmos[vdss])
-echo sat_b_ms2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xms3.nsg13_lv_nmos[vds] - @n.xbb.xms3.nsg13_lv_nmos[vdss])
-echo sat_b_ms3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xms4.nsg13_lv_nmos[vds] - @n.xbb.xms4.nsg13_lv_nmos[vdss])
-echo sat_b_ms4_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xms5.nsg13_lv_nmos[vds] - @n.xbb.xms5.nsg13_lv_nmos[vdss])
-echo sat_b_ms5_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xms6.nsg13_lv_nmos[vds] - @n.xbb.xms6.nsg13_lv_nmos[vdss])
-echo sat_b_ms6_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xms7.nsg13_lv_nmos[vds] - @n.xbb.xms7.nsg13_lv_nmos[vdss])
-echo sat_b_ms7_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmnc0.nsg13_lv_nmos[vds] - @n.xbb.xmnc0.nsg13_lv_nmos[vdss])
-echo sat_b_mnc0_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmnc1.nsg13_lv_nmos[vds] - @n.xbb.xmnc1.nsg13_lv_nmos[vdss])
-echo sat_b_mnc1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmnc2.nsg13_lv_nmos[vds] - @n.xbb.xmnc2.nsg13_lv_nmos[vdss])
-echo sat_b_mnc2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmnc3.nsg13_lv_nmos[vds] - @n.xbb.xmnc3.nsg13_lv_nmos[vdss])
-echo sat_b_mnc3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmnc4.nsg13_lv_nmos[vds] - @n.xbb.xmnc4.nsg13_lv_nmos[vdss])
-echo sat_b_mnc4_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmnc5.nsg13_lv_nmos[vds] - @n.xbb.xmnc5.nsg13_lv_nmos[vdss])
-echo sat_b_mnc5_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmnc6.nsg13_lv_nmos[vds] - @n.xbb.xmnc6.nsg13_lv_nmos[vdss])
-echo sat_b_mnc6_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmnc7.nsg13_lv_nmos[vds] - @n.xbb.xmnc7.nsg13_lv_nmos[vdss])
-echo sat_b_mnc7_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmnx0.nsg13_lv_nmos[vds] - @n.xbb.xmnx0.nsg13_lv_nmos[vdss])
-echo sat_b_mnx0_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmnx1.nsg13_lv_nmos[vds] - @n.xbb.xmnx1.nsg13_lv_nmos[vdss])
-echo sat_b_mnx1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmnx2.nsg13_lv_nmos[vds] - @n.xbb.xmnx2.nsg13_lv_nmos[vdss])
-echo sat_b_mnx2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmnx3.nsg13_lv_nmos[vds] - @n.xbb.xmnx3.nsg13_lv_nmos[vdss])
-echo sat_b_mnx3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmct0.nsg13_lv_nmos[vds] - @n.xbb.xmct0.nsg13_lv_nmos[vdss])
-echo sat_b_mct0_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmct1.nsg13_lv_nmos[vds] - @n.xbb.xmct1.nsg13_lv_nmos[vdss])
-echo sat_b_mct1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmct2.nsg13_lv_nmos[vds] - @n.xbb.xmct2.nsg13_lv_nmos[vdss])
-echo sat_b_mct2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmct3.nsg13_lv_nmos[vds] - @n.xbb.xmct3.nsg13_lv_nmos[vdss])
-echo sat_b_mct3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmca0.nsg13_lv_nmos[vds] - @n.xbb.xmca0.nsg13_lv_nmos[vdss])
-echo sat_b_mca0_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmca1.nsg13_lv_nmos[vds] - @n.xbb.xmca1.nsg13_lv_nmos[vdss])
-echo sat_b_mca1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmca2.nsg13_lv_nmos[vds] - @n.xbb.xmca2.nsg13_lv_nmos[vdss])
-echo sat_b_mca2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmca3.nsg13_lv_nmos[vds] - @n.xbb.xmca3.nsg13_lv_nmos[vdss])
-echo sat_b_mca3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcb0.nsg13_lv_nmos[vds] - @n.xbb.xmcb0.nsg13_lv_nmos[vdss])
-echo sat_b_mcb0_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcb1.nsg13_lv_nmos[vds] - @n.xbb.xmcb1.nsg13_lv_nmos[vdss])
-echo sat_b_mcb1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcb2.nsg13_lv_nmos[vds] - @n.xbb.xmcb2.nsg13_lv_nmos[vdss])
-echo sat_b_mcb2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcb3.nsg13_lv_nmos[vds] - @n.xbb.xmcb3.nsg13_lv_nmos[vdss])
-echo sat_b_mcb3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmrt.nsg13_lv_nmos[vds] - @n.xbb.xmrt.nsg13_lv_nmos[vdss])
-echo sat_b_mrt_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmrp.nsg13_lv_nmos[vds] - @n.xbb.xmrp.nsg13_lv_nmos[vdss])
-echo sat_b_mrp_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmsr.nsg13_lv_nmos[vds] - @n.xbb.xmsr.nsg13_lv_nmos[vdss])
-echo sat_b_msr_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcgr.nsg13_lv_nmos[vds] - @n.xbb.xmcgr.nsg13_lv_nmos[vdss])
-echo sat_b_mcgr_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmb3.nsg13_lv_nmos[vds] - @n.xbb.xmb3.nsg13_lv_nmos[vdss])
-echo sat_b_mb3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xs.xmn2.nsg13_lv_nmos[vds] - @n.xs.xmn2.nsg13_lv_nmos[vdss])
-echo sat_s_mn2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xs.xmup.nsg13_lv_nmos[vds] - @n.xs.xmup.nsg13_lv_nmos[vdss])
-echo sat_s_mup_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xgp1.nsg13_lv_pmos[vds] - @n.xd.xgp1.nsg13_lv_pmos[vdss])
-echo sat_d_gp1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xgp2.nsg13_lv_pmos[vds] - @n.xd.xgp2.nsg13_lv_pmos[vdss])
-echo sat_d_gp2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xgp3.nsg13_lv_pmos[vds] - @n.xd.xgp3.nsg13_lv_pmos[vdss])
-echo sat_d_gp3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xgp5.nsg13_lv_pmos[vds] - @n.xd.xgp5.nsg13_lv_pmos[vdss])
-echo sat_d_gp5_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xgp6.nsg13_lv_pmos[vds] - @n.xd.xgp6.nsg13_lv_pmos[vdss])
-echo sat_d_gp6_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xgp7.nsg13_lv_pmos[vds] - @n.xd.xgp7.nsg13_lv_pmos[vdss])
-echo sat_d_gp7_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xmrp.nsg13_lv_pmos[vds] - @n.xd.xmrp.nsg13_lv_pmos[vdss])
-echo sat_d_mrp_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xml2.nsg13_lv_pmos[vds] - @n.xd.xml2.nsg13_lv_pmos[vdss])
-echo sat_d_ml2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xms1.nsg13_lv_pmos[vds] - @n.xd.xms1.nsg13_lv_pmos[vdss])
-echo sat_d_ms1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xms2.nsg13_lv_pmos[vds] - @n.xd.xms2.nsg13_lv_pmos[vdss])
-echo sat_d_ms2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xmf1.nsg13_lv_pmos[vds] - @n.xd.xmf1.nsg13_lv_pmos[vdss])
-echo sat_d_mf1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xd.xmf2.nsg13_lv_pmos[vds] - @n.xd.xmf2.nsg13_lv_pmos[vdss])
-echo sat_d_mf2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpd0.nsg13_lv_pmos[vds] - @n.xbb.xmpd0.nsg13_lv_pmos[vdss])
-echo sat_b_mpd0_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpd1.nsg13_lv_pmos[vds] - @n.xbb.xmpd1.nsg13_lv_pmos[vdss])
-echo sat_b_mpd1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpd2.nsg13_lv_pmos[vds] - @n.xbb.xmpd2.nsg13_lv_pmos[vdss])
-echo sat_b_mpd2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpd3.nsg13_lv_pmos[vds] - @n.xbb.xmpd3.nsg13_lv_pmos[vdss])
-echo sat_b_mpd3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpd4.nsg13_lv_pmos[vds] - @n.xbb.xmpd4.nsg13_lv_pmos[vdss])
-echo sat_b_mpd4_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpd5.nsg13_lv_pmos[vds] - @n.xbb.xmpd5.nsg13_lv_pmos[vdss])
-echo sat_b_mpd5_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpd6.nsg13_lv_pmos[vds] - @n.xbb.xmpd6.nsg13_lv_pmos[vdss])
-echo sat_b_mpd6_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpd7.nsg13_lv_pmos[vds] - @n.xbb.xmpd7.nsg13_lv_pmos[vdss])
-echo sat_b_mpd7_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpo0.nsg13_lv_pmos[vds] - @n.xbb.xmpo0.nsg13_lv_pmos[vdss])
-echo sat_b_mpo0_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpo1.nsg13_lv_pmos[vds] - @n.xbb.xmpo1.nsg13_lv_pmos[vdss])
-echo sat_b_mpo1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpo2.nsg13_lv_pmos[vds] - @n.xbb.xmpo2.nsg13_lv_pmos[vdss])
-echo sat_b_mpo2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpo3.nsg13_lv_pmos[vds] - @n.xbb.xmpo3.nsg13_lv_pmos[vdss])
-echo sat_b_mpo3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpo4.nsg13_lv_pmos[vds] - @n.xbb.xmpo4.nsg13_lv_pmos[vdss])
-echo sat_b_mpo4_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpo5.nsg13_lv_pmos[vds] - @n.xbb.xmpo5.nsg13_lv_pmos[vdss])
-echo sat_b_mpo5_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpo6.nsg13_lv_pmos[vds] - @n.xbb.xmpo6.nsg13_lv_pmos[vdss])
-echo sat_b_mpo6_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpo7.nsg13_lv_pmos[vds] - @n.xbb.xmpo7.nsg13_lv_pmos[vdss])
-echo sat_b_mpo7_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcd0.nsg13_lv_pmos[vds] - @n.xbb.xmcd0.nsg13_lv_pmos[vdss])
-echo sat_b_mcd0_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcd1.nsg13_lv_pmos[vds] - @n.xbb.xmcd1.nsg13_lv_pmos[vdss])
-echo sat_b_mcd1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcd2.nsg13_lv_pmos[vds] - @n.xbb.xmcd2.nsg13_lv_pmos[vdss])
-echo sat_b_mcd2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmcd3.nsg13_lv_pmos[vds] - @n.xbb.xmcd3.nsg13_lv_pmos[vdss])
-echo sat_b_mcd3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmce0.nsg13_lv_pmos[vds] - @n.xbb.xmce0.nsg13_lv_pmos[vdss])
-echo sat_b_mce0_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmce1.nsg13_lv_pmos[vds] - @n.xbb.xmce1.nsg13_lv_pmos[vdss])
-echo sat_b_mce1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmce2.nsg13_lv_pmos[vds] - @n.xbb.xmce2.nsg13_lv_pmos[vdss])
-echo sat_b_mce2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmce3.nsg13_lv_pmos[vds] - @n.xbb.xmce3.nsg13_lv_pmos[vdss])
-echo sat_b_mce3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpx0.nsg13_lv_pmos[vds] - @n.xbb.xmpx0.nsg13_lv_pmos[vdss])
-echo sat_b_mpx0_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpx1.nsg13_lv_pmos[vds] - @n.xbb.xmpx1.nsg13_lv_pmos[vdss])
-echo sat_b_mpx1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpx2.nsg13_lv_pmos[vds] - @n.xbb.xmpx2.nsg13_lv_pmos[vdss])
-echo sat_b_mpx2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpx3.nsg13_lv_pmos[vds] - @n.xbb.xmpx3.nsg13_lv_pmos[vdss])
-echo sat_b_mpx3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpx4.nsg13_lv_pmos[vds] - @n.xbb.xmpx4.nsg13_lv_pmos[vdss])
-echo sat_b_mpx4_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpx5.nsg13_lv_pmos[vds] - @n.xbb.xmpx5.nsg13_lv_pmos[vdss])
-echo sat_b_mpx5_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpx6.nsg13_lv_pmos[vds] - @n.xbb.xmpx6.nsg13_lv_pmos[vdss])
-echo sat_b_mpx6_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpx7.nsg13_lv_pmos[vds] - @n.xbb.xmpx7.nsg13_lv_pmos[vdss])
-echo sat_b_mpx7_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmps0.nsg13_lv_pmos[vds] - @n.xbb.xmps0.nsg13_lv_pmos[vdss])
-echo sat_b_mps0_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmps1.nsg13_lv_pmos[vds] - @n.xbb.xmps1.nsg13_lv_pmos[vdss])
-echo sat_b_mps1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmps2.nsg13_lv_pmos[vds] - @n.xbb.xmps2.nsg13_lv_pmos[vdss])
-echo sat_b_mps2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmps3.nsg13_lv_pmos[vds] - @n.xbb.xmps3.nsg13_lv_pmos[vdss])
-echo sat_b_mps3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmps4.nsg13_lv_pmos[vds] - @n.xbb.xmps4.nsg13_lv_pmos[vdss])
-echo sat_b_mps4_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmps5.nsg13_lv_pmos[vds] - @n.xbb.xmps5.nsg13_lv_pmos[vdss])
-echo sat_b_mps5_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmps6.nsg13_lv_pmos[vds] - @n.xbb.xmps6.nsg13_lv_pmos[vdss])
-echo sat_b_mps6_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmps7.nsg13_lv_pmos[vds] - @n.xbb.xmps7.nsg13_lv_pmos[vdss])
-echo sat_b_mps7_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpf0.nsg13_lv_pmos[vds] - @n.xbb.xmpf0.nsg13_lv_pmos[vdss])
-echo sat_b_mpf0_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpf1.nsg13_lv_pmos[vds] - @n.xbb.xmpf1.nsg13_lv_pmos[vdss])
-echo sat_b_mpf1_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpf2.nsg13_lv_pmos[vds] - @n.xbb.xmpf2.nsg13_lv_pmos[vdss])
-echo sat_b_mpf2_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpf3.nsg13_lv_pmos[vds] - @n.xbb.xmpf3.nsg13_lv_pmos[vdss])
-echo sat_b_mpf3_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpfd.nsg13_lv_pmos[vds] - @n.xbb.xmpfd.nsg13_lv_pmos[vdss])
-echo sat_b_mpfd_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xbb.xmpr.nsg13_lv_pmos[vds] - @n.xbb.xmpr.nsg13_lv_pmos[vdss])
-echo sat_b_mpr_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xs.xmp4.nsg13_lv_pmos[vds] - @n.xs.xmp4.nsg13_lv_pmos[vdss])
-echo sat_s_mp4_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xs.xmtia.nsg13_lv_pmos[vds] - @n.xs.xmtia.nsg13_lv_pmos[vdss])
-echo sat_s_mtia_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xs.xmdc.nsg13_lv_pmos[vds] - @n.xs.xmdc.nsg13_lv_pmos[vdss])
-echo sat_s_mdc_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-let sat = 1000*(@n.xs.xmbb.nsg13_lv_pmos[vds] - @n.xs.xmbb.nsg13_lv_pmos[vdss])
-echo sat_s_mbb_mv = $&sat
-if sat lt minsat
-  let minsat = sat
-end
-echo min_ov_mv = $&minov
-echo min_sat_mv = $&minsat
-* node levels and currents
-let vx_mv = 1000*v(vx)
-echo vx_mv = $&vx_mv
-let vio = 1000*v(iout0)
-echo iout0_mv = $&vio
-let vio = 1000*v(iout1)
-echo iout1_mv = $&vio
-let vio = 1000*v(iout2)
-echo iout2_mv = $&vio
-let vio = 1000*v(iout3)
-echo iout3_mv = $&vio
-let vio = 1000*v(iout4)
-echo iout4_mv = $&vio
-let vio = 1000*v(iout5)
-echo iout5_mv = $&vio
-let vio = 1000*v(iout6)
-echo iout6_mv = $&vio
-let vio = 1000*v(iout7)
-echo iout7_mv = $&vio
-let iio = 1e6*i(vm0)
-echo idc_iout0_ua = $&iio
-let iio = 1e6*i(vm1)
-echo idc_iout1_ua = $&iio
-let iio = 1e6*i(vm2)
-echo idc_iout2_ua = $&iio
-let iio = 1e6*i(vm3)
-echo idc_iout3_ua = $&iio
-let iio = 1e6*i(vm4)
-echo idc_iout4_ua = $&iio
-let iio = 1e6*i(vm5)
-echo idc_iout5_ua = $&iio
-let iio = 1e6*i(vm6)
-echo idc_iout6_ua = $&iio
-let iio = 1e6*i(vm7)
-echo idc_iout7_ua = $&iio
-let vb = 1000*v(bb0)
-echo bb0_mv = $&vb
-let vb = 1000*v(bb1)
-echo bb1_mv = $&vb
-let vb = 1000*v(bb2)
-echo bb2_mv = $&vb
-let vb = 1000*v(bb3)
-echo bb3_mv = $&vb
-let vb = 1000*v(bb4)
-echo bb4_mv = $&vb
-let vb = 1000*v(bb5)
-echo bb5_mv = $&vb
-let vb = 1000*v(bb6)
-echo bb6_mv = $&vb
-let vb = 1000*v(bb7)
-echo bb7_mv = $&vb
-let t = 1000*v(xbb.vcg)
-echo vcg_mv = $&t
-let t = 1000*v(xd.vbp)
-echo vbp_mv = $&t
-let t = 1000*v(xd.vbn)
-echo vbn_mv = $&t
-let t = 1000*v(xd.r)
-echo vrep_mv = $&t
-let t = 1000*v(vcmref)
-echo vcmref_mv = $&t
-let t = 1000*v(cma0)
-echo cma0_mv = $&t
-let id = -1000*i(vdd_d)
-let ib = -1000*i(vdd_b)
-let is = -1000*i(vdd_s)
-echo i_dcore_ma = $&id
-echo i_bb_ma = $&ib
-echo i_bias_ma = $&is
+* switch overdrive: re-timing (ckp) switches, steering switches on in slot 2, the replicas' switches
+let minov = 10
+foreach d xrtp1 xrtp2 xrtp3 xrtp5 xrtp6 xrtp7 xsp11 xsp20 xsp37 xsp55 xsp64 xsp73 xrtp xrsp xrtm xrsm
+  let ov = 1000*(@n.xd.{$d}.nsg13_lv_nmos[vgs] - @n.xd.{$d}.nsg13_lv_nmos[vth])
+  echo ov_{$d}_mv = $&ov
+  if ov < minov*1000
+    let minov = ov/1000
+  end
+end
+let t = minov*1000
+echo min_ov_mv = $&t
+* VDS - VDSsat of the stacked devices (diodes, switches and xmcl, a limiter in triode, left out)
+let minsat = 10
+foreach d xgn1 xgn2 xgn3 xgn5 xgn6 xgn7 xrnp xrnm xmnp xmnr xmnr2 xmne xl1o xl2o xmc1 xmc2
+  let sat = 1000*(@n.xd.{$d}.nsg13_lv_nmos[vds] - @n.xd.{$d}.nsg13_lv_nmos[vdss])
+  echo sat_{$d}_mv = $&sat
+  if sat < minsat*1000
+    let minsat = sat/1000
+  end
+end
+foreach d xgp1 xgp2 xgp3 xgp5 xgp6 xgp7 xrpp xrpm xmpr xmpr2 xmpi xmt1 xmt2 xm1a xm1b xm2a xm2b xmpc2
+  let sat = 1000*(@n.xd.{$d}.nsg13_lv_pmos[vds] - @n.xd.{$d}.nsg13_lv_pmos[vdss])
+  echo sat_{$d}_mv = $&sat
+  if sat < minsat*1000
+    let minsat = sat/1000
+  end
+end
+foreach d xmcg0 xmcg1 xmcg2 xmcg3 xmcg4 xmcg5 xmcg6 xmcg7 xms0 xms1 xms2 xms3 xms4 xms5 xms6 xms7 xmnc0 xmnc1 xmnc2 xmnc3 xmnc4 xmnc5 xmnc6 xmnc7 xmn4 xmc4 xmsr xmns xmct0 xmct1 xmct2 xmct3 xmca0 xmca1 xmca2 xmca3 xmcb0 xmcb1 xmcb2 xmcb3 xmrt xmrp
+  let sat = 1000*(@n.xbb.{$d}.nsg13_lv_nmos[vds] - @n.xbb.{$d}.nsg13_lv_nmos[vdss])
+  echo sat_{$d}_mv = $&sat
+  if sat < minsat*1000
+    let minsat = sat/1000
+  end
+end
+foreach d xmpo0 xmpo1 xmpo2 xmpo3 xmpo4 xmpo5 xmpo6 xmpo7 xmpx0 xmpx1 xmpx2 xmpx3 xmpx4 xmpx5 xmpx6 xmpx7 xmps0 xmps1 xmps2 xmps3 xmps4 xmps5 xmps6 xmps7 xmp2 xmpr xmpf0 xmpf1 xmpf2 xmpf3
+  let sat = 1000*(@n.xbb.{$d}.nsg13_lv_pmos[vds] - @n.xbb.{$d}.nsg13_lv_pmos[vdss])
+  echo sat_{$d}_mv = $&sat
+  if sat < minsat*1000
+    let minsat = sat/1000
+  end
+end
+let t = minsat*1000
+echo min_sat_mv = $&t
+* levels and currents
+foreach n vx iout0 iout1 iout2 bb0 bb4 vcmref xbb.vcg xbb.n1 ibbb xbb.pg xd.vbn xd.vbp xd.sp xd.sm xd.x2
+  let t = 1000*v({$n})
+  echo lvl_{$n}_mv = $&t
+end
+let t = 1e6*i(vm0)
+echo idc_iout0_ua = $&t
+let t = 1e6*i(vm1)
+echo idc_iout1_ua = $&t
+let t = 1e6*i(vm2)
+echo idc_iout2_ua = $&t
+let t = -1000*i(vdd_d)
+echo i_dcore_ma = $&t
+let t = -1000*i(vdd_b)
+echo i_bb_ma = $&t
 let t = 1e6*@n.xbb.xmcg0.nsg13_lv_nmos[ids]
 echo icg0_ua = $&t
-let t = 1e6*@n.xbb.xmcg2.nsg13_lv_nmos[ids]
-echo icg2_ua = $&t
-let t = 1e6*@n.xbb.xmpo0.nsg13_lv_pmos[ids]
-echo impo0_ua = $&t
-let t = 1e6*@n.xbb.xmpr.nsg13_lv_pmos[ids]
-echo impr_ua = $&t
-let t = 1e6*@n.xbb.xmsr.nsg13_lv_nmos[ids]
-echo imsr_ua = $&t
 let t = 1e6*@n.xd.xgn2.nsg13_lv_nmos[ids]/7
-echo i_unit_n_ua = $&t
-let t = 1e6*@n.xd.xgp2.nsg13_lv_pmos[ids]/7
-echo i_unit_p_ua = $&t
-* Zin: 1 A AC into iout0 (7-unit cell 2 attached), then into iout2 (no cell)
-ac dec 1 1meg 10meg
-let z0 = mag(v(iout0))
-let z0l = z0[0]
-let z0h = z0[1]
-echo zin_iout0_7u_1mhz_ohm = $&z0l
-echo zin_iout0_7u_10mhz_ohm = $&z0h
-alter @iz0[acmag] = 0
-alter @iz2[acmag] = 1
-ac dec 1 1meg 10meg
-let z2 = mag(v(iout2))
-let z2l = z2[0]
-let z2h = z2[1]
-echo zin_iout2_none_1mhz_ohm = $&z2l
-echo zin_iout2_none_10mhz_ohm = $&z2h
+echo i_unit_ua = $&t
+foreach d xgn1 xgn3 xgn5 xgn6 xgn7
+  let t = 1e6*@n.xd.{$d}.nsg13_lv_nmos[ids]
+  echo i_{$d}_ua = $&t
+end
+let t = 1000*(v(xd.sp) - v(vx))
+echo servo_dc_err_mv = $&t
+let t = 1000*(v(xd.sm) - v(xd.sp))
+echo servo_gm_err_mv = $&t
+let t = 1000*(v(xd.nh) - v(xd.nl))
+echo servo_dvn_mv = $&t
+let t = 1000*(v(xd.ph) - v(xd.pl))
+echo servo_dvp_mv = $&t
+let t = 1e6*(@n.xd.xmpi.nsg13_lv_pmos[ids] + @n.xd.xmne.nsg13_lv_nmos[ids])
+echo servo_it_ua = $&t
+let t = 1e6*(@n.xd.xrnp.nsg13_lv_nmos[ids] + @n.xd.xrnm.nsg13_lv_nmos[ids])/32
+echo servo_rep_unit_ua = $&t
+let t = 1e6*(@n.xd.xrpp.nsg13_lv_pmos[ids] + @n.xd.xrpm.nsg13_lv_pmos[ids])/32
+echo servo_rep_unit_p_ua = $&t
+let t = 1000*(@n.xd.xrnm.nsg13_lv_nmos[vth] - @n.xd.xrnp.nsg13_lv_nmos[vth])
+echo servo_dvth_n_mv = $&t
+let t = 1000*(@n.xd.xrpm.nsg13_lv_pmos[vth] - @n.xd.xrpp.nsg13_lv_pmos[vth])
+echo servo_dvth_p_mv = $&t
+let t = 1e6*@n.xbb.xmpt.nsg13_lv_pmos[ids]
+echo i_gmref_ua = $&t
+let t = 1e6*(@n.xbb.xmns.nsg13_lv_nmos[ids] - @n.xbb.xmpt.nsg13_lv_pmos[ids])
+echo i_ibbb_ua = $&t
+* CG input impedance at 1 MHz
+alter iz0 acmag = 1
+ac lin 1 1meg 1meg
+let t = mag(v(iout0))
+echo zin_iout0_7u_ohm = $&t
+alter iz0 acmag = 0
+alter iz2 acmag = 1
+ac lin 1 1meg 1meg
+let t = mag(v(iout2))
+echo zin_iout2_none_ohm = $&t
+alter iz2 acmag = 0
+* dcore's input load on outp at fLO (amp_a's output pole): Y = i(vmq)/v(outp) = G + j w C
+alter vsrcp acmag = 1
+ac lin 1 62.5meg 62.5meg
+let y = i(vmq)/v(outp)
+let t = 1e15*imag(y)/(2*pi*62.5e6)
+echo cin_outp_ff = $&t
+let t = 1e-3/real(y)
+echo rin_outp_kohm = $&t
+alter vsrcp acmag = 0
+* Z_b and fb of pair 0
+alter izd acmag = 1
+ac dec 20 1k 100meg
+let zd = mag(v(bb0) - v(bb4))
+let t = zd[0]/2
+echo zb_ohm = $&t
+let th = zd[0]/sqrt(2)
+meas ac fb when zd=$&th fall=1
+let t = fb/1e6
+echo fb_mhz = $&t
+alter izd acmag = 0
+* pair 0's CMFB loop (Tian): T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(cma0)/v(cmb0), Ti = (1 + i)/(-i)
+alter vp_c acmag = 1
+ac dec 20 1e3 2e10
+let tv = -v(cma0)/v(cmb0)
+set tvplot = $curplot
+alter vp_c acmag = 0
+alter ip_c acmag = 1
+ac dec 20 1e3 2e10
+let ii = i(vp_c)
+let tcm = ({$tvplot}.tv*((1+ii)/(-ii)) - 1)/({$tvplot}.tv + ((1+ii)/(-ii)) + 2)
+alter ip_c acmag = 0
+let tm = mag(tcm)
+let tp = 180/pi*ph(tcm)
+let t = 20*log10(tm[0])
+echo cmfb_dc_gain_db = $&t
+let fu = 0
+meas ac fu when tm=1 fall=1
+let pf = 0
+meas ac pf find tp at=$&fu
+let t = fu/1e6
+echo cmfb_ugf_mhz = $&t
+let t = 180 - abs(pf)
+echo pm_cmfb_deg = $&t
 .endc
 .end

@@ -1,511 +1,286 @@
-dcore_bb: down path (dcore + bb + bias) at fclk = 500 MHz, k = 1: DC into iout and its ripple (DR9), CG currents, Zin, G_dn, Z_b
-* Stand-ins (benches/inc/down_dut.inc): amp_a as a 0.6 V source behind ~ 80 ohm per side, vcmref from an
-* upmix replica PMOS diode fed 100 uA, upmix inputs as 8 PMOS gates; clocks and phases from
-* benches/inc/phases_k1_500.inc through sg13g2_buf_4 drivers. Slot d runs from 2 + 2d ns (mod 16 ns).
-* Run: 0-34 ns settle; 34-50 ns no tone (per-iout DC, raw and slot-averaged ripple, CG current);
-* 50 ns: +20 uA DC into iout0 (bench source), 66-82 ns: Zin = change of the slot-averaged iout0
-* voltage / 20 uA, in slot 2 (7-unit cell 2 on iout0) and slot 0 (no cell); 82 ns: step off;
-* 98 ns: 10 mV tone at exactly fLO = 62.5 MHz on outp (-10 mV on outn); 114-130 ns: path currents
-* over one LO period (less the no-tone ones) give the baseband current pattern I_j, its amplitude I
-* (fit to I*cos(theta - j*45 deg)) and G_dn = I/V (V = outp amplitude at fLO); g_u = G_dn/3.41.
-* Z_b and fb come from a separate .op and .ac (clocks idle, as at t = 0): a differential DC current
-* +-10 uA into iout0/iout4 and the pair voltage bb0 - bb4 (Z_b = -d(bb0 - bb4)/(2*10 uA)).
+dcore_bb: down path (dcore + bb + bias) at fclk = 500 MHz, k = 1: settling, DC into iout, CG Zin, G_dn, Z_b, fb
+* benches/inc/down_dut.inc: amp_a as 0.6 V behind ~ 80 ohm a side, vcmref from an upmix replica diode,
+* upmix's PMOS gates on bb; clocks from benches/inc/phases_k1_500.inc (kit buffers). The .op has the
+* clock idle (every switch off); the clock starts at 1.3 ns. Slot d runs from 2 + 2d ns (mod 16 ns).
+*   Z_b, fb   .op and .ac before the run: +-10 uA between iout[k] and iout[k+4]; DR16 pair offsets
+*   [2,226]   settling: last 16 ns average more than 1 mV from the [226,242] one, per slow node
+*   [226,242] no tone: DC and slot ripple per iout, CG currents, supply currents
+*   242-274   +20 uA into iout0; [258,274]: Zin from the slot averages of v(iout0) (slots 2/6: a
+*             7-unit cell on iout0; 0/4: none)
+*   290       10 mV at fLO on outp (-10 mV outn); [306,322]: path currents less their DC -> G_dn
+* DR16: each pair's offset referred to iout (.op: bb's own; [226,242]: dcore's DC difference), at the
+* pair node and across the pair; its fLO pattern is the tone the closed loop leaves at vout (mode 0),
+* its 3fLO pattern the part the loop does not correct.
+.param vr0 = {vdd}
 .include inc/down_dut.inc
 .include inc/phases_k1_500.inc
-vsrcp srcp 0 dc 0.6 sin(0.6 0.01 62.5meg 98n 0)
-vsrcn srcn 0 dc 0.6 sin(0.6 -0.01 62.5meg 98n 0)
+.options klu
+vsrcp srcp 0 dc 0.6 sin(0.6 0.01 62.5meg 290n 0)
+vsrcn srcn 0 dc 0.6 sin(0.6 -0.01 62.5meg 290n 0)
 ven en 0 {vdd}
-* Zin step into iout0 and the differential test current for Z_b/fb (from iout4 into iout0)
-izs 0 iout0 dc 0 pulse(0 20u 50n 0.1n 0.1n 31.9n 1u)
-izd iout4 iout0 dc 0 ac 1
-.nodeset v(xs.nb)=0.4 v(xs.pb)=0.6
+izs 0 iout0 dc 0 pulse(0 20u 242n 0.1n 0.1n 31.9n 1u)
+izd0 iout4 iout0 dc 0 ac 1
+izd1 iout5 iout1 dc 0
+izd2 iout6 iout2 dc 0
+izd3 iout7 iout3 dc 0
 .control
 set noaskquit
-* ---- Z_b and fb (clocks idle) ----
+* ---- Z_b per pair, pair offsets with the clock idle (bb's own, DR16), fb ----
 op
 if length(v(vx)) = 0
   echo op_ok = 0
   quit
 end
 echo op_ok = 1
-let vd0 = v(bb0) - v(bb4)
-set vd0s = "$&vd0"
-alter izd dc = 10u
+let t = v(bb0) - v(bb4)
+set vdo0 = "$&t"
+let t = v(bb1) - v(bb5)
+set vdo1 = "$&t"
+let t = v(bb2) - v(bb6)
+set vdo2 = "$&t"
+let t = v(bb3) - v(bb7)
+set vdo3 = "$&t"
+foreach k 0 1 2 3
+  alter izd{$k} dc = 10u
+end
 op
-let vd1 = v(bb0) - v(bb4)
-let zb = -(vd1 - $vd0s)/20u
-echo zb_ohm = $&zb
-alter izd dc = 0
+let t = -(v(bb0) - v(bb4) - $vdo0)/20u
+set zb0 = "$&t"
+let t = -(v(bb1) - v(bb5) - $vdo1)/20u
+set zb1 = "$&t"
+let t = -(v(bb2) - v(bb6) - $vdo2)/20u
+set zb2 = "$&t"
+let t = -(v(bb3) - v(bb7) - $vdo3)/20u
+set zb3 = "$&t"
+echo zb_pair0_ohm = $zb0
+echo zb_pair1_ohm = $zb1
+echo zb_pair2_ohm = $zb2
+echo zb_pair3_ohm = $zb3
+let t = ($zb0 + $zb1 + $zb2 + $zb3)/4
+set zbm = "$&t"
+echo zb_ohm = $zbm
+foreach k 0 1 2 3
+  alter izd{$k} dc = 0
+end
 ac dec 20 1k 100meg
 let zd = mag(v(bb0) - v(bb4))
-let zlf = zd[0]
-let th = zlf/sqrt(2)
+let th = zd[0]/sqrt(2)
 meas ac fb when zd=$&th fall=1
 let fb_mhz = fb/1e6
 echo fb_mhz = $&fb_mhz
-let zd_lf_half = zlf/2
-echo zb_ac_1khz_ohm = $&zd_lf_half
 * ---- transient ----
-save v(iout0) v(iout2) v(outp) v(outn) v(bb0) v(bb4) i(vdd_d) i(vdd_b) i(vdd_s)
+save v(iout0) v(outp) v(bb0) v(bb4) i(vdd_d) i(vdd_b) i(vdd_s)
 + i(vm0) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7)
-+ @n.xbb.xmcg0.nsg13_lv_nmos[ids] @n.xbb.xmcg1.nsg13_lv_nmos[ids] @n.xbb.xmcg2.nsg13_lv_nmos[ids]
-+ @n.xbb.xmcg3.nsg13_lv_nmos[ids] @n.xbb.xmcg4.nsg13_lv_nmos[ids] @n.xbb.xmcg5.nsg13_lv_nmos[ids]
-+ @n.xbb.xmcg6.nsg13_lv_nmos[ids] @n.xbb.xmcg7.nsg13_lv_nmos[ids]
-tran 10p 130n 0 10p
-
++ v(xd.vbn) v(xd.vbp) v(xd.gnp) v(xd.gnn) v(xd.gpp) v(xd.gpn) v(xd.o1) v(xd.o2) v(ibdc)
++ v(xbb.vcg) v(xbb.n1) v(xbb.pg) v(xbb.cms0) v(xbb.cms1) v(xbb.cms2) v(xbb.cms3) v(cma0) v(xbb.nx0)
++ v(ibbb) v(vx)
+foreach j 0 1 2 3 4 5 6 7
+  save @n.xbb.xmcg{$j}.nsg13_lv_nmos[ids]
+end
+tran 10p 322n 0 10p
+* settling after the clock starts
+let settle_max = 0
+foreach n xd.vbn xd.vbp xd.gnp xd.gnn xd.gpp xd.gpn xd.o1 xd.o2 ibdc xbb.vcg xbb.n1 xbb.pg xbb.cms0 xbb.cms1 xbb.cms2 xbb.cms3 cma0 xbb.nx0 ibbb vx
+  meas tran vf avg v({$n}) from=226n to=242n
+  let last = 0
+  let dev = 0
+  let t0 = 2e-9
+  while t0 < 210e-9
+    let t1 = t0 + 16e-9
+    meas tran va avg v({$n}) from=$&t0 to=$&t1
+    if abs(va - vf) > 1e-3
+      let last = t1
+    end
+    if abs(va - vf) > dev
+      let dev = abs(va - vf)
+    end
+    let t0 = t0 + 2e-9
+  end
+  let s = last*1e9
+  echo settle_{$n}_ns = $&s
+  let s = dev*1e3
+  echo step_{$n}_mv = $&s
+  if last > settle_max
+    let settle_max = last
+  end
+end
+let s = settle_max*1e9
+echo settle_ns = $&s
+meas tran p0a avg v(bb0) from=2n to=18n
+meas tran p0b avg v(bb4) from=2n to=18n
+meas tran p0c avg v(bb0) from=226n to=242n
+meas tran p0d avg v(bb4) from=226n to=242n
+let t = 1e3*((p0c - p0d) - (p0a - p0b))
+echo pair0_drift_mv = $&t
+* DC into each iout and its slot ripple, [226,242]
+let idc = vector(8)
 let ripmax = 0
-let dcmaxabs = 0
-meas tran idc0 avg i(vm0) from=34n to=50n
-meas tran ipp0 pp i(vm0) from=34n to=50n
-meas tran is0_0 avg i(vm0) from=34n to=36n
-meas tran is0_1 avg i(vm0) from=36n to=38n
-meas tran is0_2 avg i(vm0) from=38n to=40n
-meas tran is0_3 avg i(vm0) from=40n to=42n
-meas tran is0_4 avg i(vm0) from=42n to=44n
-meas tran is0_5 avg i(vm0) from=44n to=46n
-meas tran is0_6 avg i(vm0) from=46n to=48n
-meas tran is0_7 avg i(vm0) from=48n to=50n
-let sl = vector(8)
-let sl[0] = is0_0
-let sl[1] = is0_1
-let sl[2] = is0_2
-let sl[3] = is0_3
-let sl[4] = is0_4
-let sl[5] = is0_5
-let sl[6] = is0_6
-let sl[7] = is0_7
-let srip0 = (vecmax(sl) - vecmin(sl))*1e6
-let t1 = idc0*1e6
-echo idc_iout0_ua = $&t1
-let t1 = ipp0*1e6
-echo ipp_raw_iout0_ua = $&t1
-echo ripple_slot_pp_iout0_ua = $&srip0
-if srip0 gt ripmax
-  let ripmax = srip0
+let dcmax = 0
+let j = 0
+while j < 8
+  meas tran ia avg i(vm{$&j}) from=226n to=242n
+  let idc[j] = ia
+  let smax = -1
+  let smin = 1
+  let s = 0
+  while s < 8
+    let ta = 226e-9 + 2e-9*s
+    let tb = ta + 2e-9
+    meas tran is avg i(vm{$&j}) from=$&ta to=$&tb
+    if is > smax
+      let smax = is
+    end
+    if is < smin
+      let smin = is
+    end
+    let s = s + 1
+  end
+  let t = ia*1e6
+  echo idc_iout{$&j}_ua = $&t
+  let t = (smax - smin)*1e6
+  echo ripple_iout{$&j}_ua = $&t
+  if t > ripmax
+    let ripmax = t
+  end
+  if abs(ia) > dcmax
+    let dcmax = abs(ia)
+  end
+  let j = j + 1
 end
-if abs(idc0) gt dcmaxabs
-  let dcmaxabs = abs(idc0)
-end
-meas tran idc1 avg i(vm1) from=34n to=50n
-meas tran ipp1 pp i(vm1) from=34n to=50n
-meas tran is1_0 avg i(vm1) from=34n to=36n
-meas tran is1_1 avg i(vm1) from=36n to=38n
-meas tran is1_2 avg i(vm1) from=38n to=40n
-meas tran is1_3 avg i(vm1) from=40n to=42n
-meas tran is1_4 avg i(vm1) from=42n to=44n
-meas tran is1_5 avg i(vm1) from=44n to=46n
-meas tran is1_6 avg i(vm1) from=46n to=48n
-meas tran is1_7 avg i(vm1) from=48n to=50n
-let sl = vector(8)
-let sl[0] = is1_0
-let sl[1] = is1_1
-let sl[2] = is1_2
-let sl[3] = is1_3
-let sl[4] = is1_4
-let sl[5] = is1_5
-let sl[6] = is1_6
-let sl[7] = is1_7
-let srip1 = (vecmax(sl) - vecmin(sl))*1e6
-let t1 = idc1*1e6
-echo idc_iout1_ua = $&t1
-let t1 = ipp1*1e6
-echo ipp_raw_iout1_ua = $&t1
-echo ripple_slot_pp_iout1_ua = $&srip1
-if srip1 gt ripmax
-  let ripmax = srip1
-end
-if abs(idc1) gt dcmaxabs
-  let dcmaxabs = abs(idc1)
-end
-meas tran idc2 avg i(vm2) from=34n to=50n
-meas tran ipp2 pp i(vm2) from=34n to=50n
-meas tran is2_0 avg i(vm2) from=34n to=36n
-meas tran is2_1 avg i(vm2) from=36n to=38n
-meas tran is2_2 avg i(vm2) from=38n to=40n
-meas tran is2_3 avg i(vm2) from=40n to=42n
-meas tran is2_4 avg i(vm2) from=42n to=44n
-meas tran is2_5 avg i(vm2) from=44n to=46n
-meas tran is2_6 avg i(vm2) from=46n to=48n
-meas tran is2_7 avg i(vm2) from=48n to=50n
-let sl = vector(8)
-let sl[0] = is2_0
-let sl[1] = is2_1
-let sl[2] = is2_2
-let sl[3] = is2_3
-let sl[4] = is2_4
-let sl[5] = is2_5
-let sl[6] = is2_6
-let sl[7] = is2_7
-let srip2 = (vecmax(sl) - vecmin(sl))*1e6
-let t1 = idc2*1e6
-echo idc_iout2_ua = $&t1
-let t1 = ipp2*1e6
-echo ipp_raw_iout2_ua = $&t1
-echo ripple_slot_pp_iout2_ua = $&srip2
-if srip2 gt ripmax
-  let ripmax = srip2
-end
-if abs(idc2) gt dcmaxabs
-  let dcmaxabs = abs(idc2)
-end
-meas tran idc3 avg i(vm3) from=34n to=50n
-meas tran ipp3 pp i(vm3) from=34n to=50n
-meas tran is3_0 avg i(vm3) from=34n to=36n
-meas tran is3_1 avg i(vm3) from=36n to=38n
-meas tran is3_2 avg i(vm3) from=38n to=40n
-meas tran is3_3 avg i(vm3) from=40n to=42n
-meas tran is3_4 avg i(vm3) from=42n to=44n
-meas tran is3_5 avg i(vm3) from=44n to=46n
-meas tran is3_6 avg i(vm3) from=46n to=48n
-meas tran is3_7 avg i(vm3) from=48n to=50n
-let sl = vector(8)
-let sl[0] = is3_0
-let sl[1] = is3_1
-let sl[2] = is3_2
-let sl[3] = is3_3
-let sl[4] = is3_4
-let sl[5] = is3_5
-let sl[6] = is3_6
-let sl[7] = is3_7
-let srip3 = (vecmax(sl) - vecmin(sl))*1e6
-let t1 = idc3*1e6
-echo idc_iout3_ua = $&t1
-let t1 = ipp3*1e6
-echo ipp_raw_iout3_ua = $&t1
-echo ripple_slot_pp_iout3_ua = $&srip3
-if srip3 gt ripmax
-  let ripmax = srip3
-end
-if abs(idc3) gt dcmaxabs
-  let dcmaxabs = abs(idc3)
-end
-meas tran idc4 avg i(vm4) from=34n to=50n
-meas tran ipp4 pp i(vm4) from=34n to=50n
-meas tran is4_0 avg i(vm4) from=34n to=36n
-meas tran is4_1 avg i(vm4) from=36n to=38n
-meas tran is4_2 avg i(vm4) from=38n to=40n
-meas tran is4_3 avg i(vm4) from=40n to=42n
-meas tran is4_4 avg i(vm4) from=42n to=44n
-meas tran is4_5 avg i(vm4) from=44n to=46n
-meas tran is4_6 avg i(vm4) from=46n to=48n
-meas tran is4_7 avg i(vm4) from=48n to=50n
-let sl = vector(8)
-let sl[0] = is4_0
-let sl[1] = is4_1
-let sl[2] = is4_2
-let sl[3] = is4_3
-let sl[4] = is4_4
-let sl[5] = is4_5
-let sl[6] = is4_6
-let sl[7] = is4_7
-let srip4 = (vecmax(sl) - vecmin(sl))*1e6
-let t1 = idc4*1e6
-echo idc_iout4_ua = $&t1
-let t1 = ipp4*1e6
-echo ipp_raw_iout4_ua = $&t1
-echo ripple_slot_pp_iout4_ua = $&srip4
-if srip4 gt ripmax
-  let ripmax = srip4
-end
-if abs(idc4) gt dcmaxabs
-  let dcmaxabs = abs(idc4)
-end
-meas tran idc5 avg i(vm5) from=34n to=50n
-meas tran ipp5 pp i(vm5) from=34n to=50n
-meas tran is5_0 avg i(vm5) from=34n to=36n
-meas tran is5_1 avg i(vm5) from=36n to=38n
-meas tran is5_2 avg i(vm5) from=38n to=40n
-meas tran is5_3 avg i(vm5) from=40n to=42n
-meas tran is5_4 avg i(vm5) from=42n to=44n
-meas tran is5_5 avg i(vm5) from=44n to=46n
-meas tran is5_6 avg i(vm5) from=46n to=48n
-meas tran is5_7 avg i(vm5) from=48n to=50n
-let sl = vector(8)
-let sl[0] = is5_0
-let sl[1] = is5_1
-let sl[2] = is5_2
-let sl[3] = is5_3
-let sl[4] = is5_4
-let sl[5] = is5_5
-let sl[6] = is5_6
-let sl[7] = is5_7
-let srip5 = (vecmax(sl) - vecmin(sl))*1e6
-let t1 = idc5*1e6
-echo idc_iout5_ua = $&t1
-let t1 = ipp5*1e6
-echo ipp_raw_iout5_ua = $&t1
-echo ripple_slot_pp_iout5_ua = $&srip5
-if srip5 gt ripmax
-  let ripmax = srip5
-end
-if abs(idc5) gt dcmaxabs
-  let dcmaxabs = abs(idc5)
-end
-meas tran idc6 avg i(vm6) from=34n to=50n
-meas tran ipp6 pp i(vm6) from=34n to=50n
-meas tran is6_0 avg i(vm6) from=34n to=36n
-meas tran is6_1 avg i(vm6) from=36n to=38n
-meas tran is6_2 avg i(vm6) from=38n to=40n
-meas tran is6_3 avg i(vm6) from=40n to=42n
-meas tran is6_4 avg i(vm6) from=42n to=44n
-meas tran is6_5 avg i(vm6) from=44n to=46n
-meas tran is6_6 avg i(vm6) from=46n to=48n
-meas tran is6_7 avg i(vm6) from=48n to=50n
-let sl = vector(8)
-let sl[0] = is6_0
-let sl[1] = is6_1
-let sl[2] = is6_2
-let sl[3] = is6_3
-let sl[4] = is6_4
-let sl[5] = is6_5
-let sl[6] = is6_6
-let sl[7] = is6_7
-let srip6 = (vecmax(sl) - vecmin(sl))*1e6
-let t1 = idc6*1e6
-echo idc_iout6_ua = $&t1
-let t1 = ipp6*1e6
-echo ipp_raw_iout6_ua = $&t1
-echo ripple_slot_pp_iout6_ua = $&srip6
-if srip6 gt ripmax
-  let ripmax = srip6
-end
-if abs(idc6) gt dcmaxabs
-  let dcmaxabs = abs(idc6)
-end
-meas tran idc7 avg i(vm7) from=34n to=50n
-meas tran ipp7 pp i(vm7) from=34n to=50n
-meas tran is7_0 avg i(vm7) from=34n to=36n
-meas tran is7_1 avg i(vm7) from=36n to=38n
-meas tran is7_2 avg i(vm7) from=38n to=40n
-meas tran is7_3 avg i(vm7) from=40n to=42n
-meas tran is7_4 avg i(vm7) from=42n to=44n
-meas tran is7_5 avg i(vm7) from=44n to=46n
-meas tran is7_6 avg i(vm7) from=46n to=48n
-meas tran is7_7 avg i(vm7) from=48n to=50n
-let sl = vector(8)
-let sl[0] = is7_0
-let sl[1] = is7_1
-let sl[2] = is7_2
-let sl[3] = is7_3
-let sl[4] = is7_4
-let sl[5] = is7_5
-let sl[6] = is7_6
-let sl[7] = is7_7
-let srip7 = (vecmax(sl) - vecmin(sl))*1e6
-let t1 = idc7*1e6
-echo idc_iout7_ua = $&t1
-let t1 = ipp7*1e6
-echo ipp_raw_iout7_ua = $&t1
-echo ripple_slot_pp_iout7_ua = $&srip7
-if srip7 gt ripmax
-  let ripmax = srip7
-end
-if abs(idc7) gt dcmaxabs
-  let dcmaxabs = abs(idc7)
-end
-let t1 = dcmaxabs*1e6
-echo idc_iout_maxabs_ua = $&t1
-echo ripple_slot_pp_max_ua = $&ripmax
+let t = dcmax*1e6
+echo idc_iout_maxabs_ua = $&t
+echo ripple_max_ua = $&ripmax
+* CG currents: smallest in the no-tone window and over the whole run after 100 ns
 let cgmin = 1
-let cgmin_nt = 1
-meas tran cgm0 min @n.xbb.xmcg0.nsg13_lv_nmos[ids] from=10n to=130n
-meas tran cgn0 min @n.xbb.xmcg0.nsg13_lv_nmos[ids] from=34n to=50n
-meas tran cga0 avg @n.xbb.xmcg0.nsg13_lv_nmos[ids] from=34n to=50n
-if cgm0 lt cgmin
-  let cgmin = cgm0
+let cgrun = 1
+let cgavg = 0
+foreach j 0 1 2 3 4 5 6 7
+  meas tran cgn min @n.xbb.xmcg{$j}.nsg13_lv_nmos[ids] from=226n to=242n
+  meas tran cgr min @n.xbb.xmcg{$j}.nsg13_lv_nmos[ids] from=100n to=322n
+  meas tran cga avg @n.xbb.xmcg{$j}.nsg13_lv_nmos[ids] from=226n to=242n
+  let cgavg = cgavg + cga/8
+  if cgn < cgmin
+    let cgmin = cgn
+  end
+  if cgr < cgrun
+    let cgrun = cgr
+  end
 end
-if cgn0 lt cgmin_nt
-  let cgmin_nt = cgn0
+let t = cgavg*1e6
+echo icg_avg_ua = $&t
+let t = cgmin*1e6
+echo icg_min_ua = $&t
+let t = cgrun*1e6
+echo icg_min_run_ua = $&t
+* Zin at iout0 by slot
+foreach s 2 6 0 4
+  let ta = 226e-9 + 2e-9*$s
+  let tb = ta + 2e-9
+  let tc = ta + 32e-9
+  let td = tb + 32e-9
+  meas tran za avg v(iout0) from=$&ta to=$&tb
+  meas tran zb2 avg v(iout0) from=$&tc to=$&td
+  let z = (zb2 - za)/20u
+  echo zin_iout0_slot{$s}_ohm = $&z
 end
-meas tran cgm1 min @n.xbb.xmcg1.nsg13_lv_nmos[ids] from=10n to=130n
-meas tran cgn1 min @n.xbb.xmcg1.nsg13_lv_nmos[ids] from=34n to=50n
-meas tran cga1 avg @n.xbb.xmcg1.nsg13_lv_nmos[ids] from=34n to=50n
-if cgm1 lt cgmin
-  let cgmin = cgm1
-end
-if cgn1 lt cgmin_nt
-  let cgmin_nt = cgn1
-end
-meas tran cgm2 min @n.xbb.xmcg2.nsg13_lv_nmos[ids] from=10n to=130n
-meas tran cgn2 min @n.xbb.xmcg2.nsg13_lv_nmos[ids] from=34n to=50n
-meas tran cga2 avg @n.xbb.xmcg2.nsg13_lv_nmos[ids] from=34n to=50n
-if cgm2 lt cgmin
-  let cgmin = cgm2
-end
-if cgn2 lt cgmin_nt
-  let cgmin_nt = cgn2
-end
-meas tran cgm3 min @n.xbb.xmcg3.nsg13_lv_nmos[ids] from=10n to=130n
-meas tran cgn3 min @n.xbb.xmcg3.nsg13_lv_nmos[ids] from=34n to=50n
-meas tran cga3 avg @n.xbb.xmcg3.nsg13_lv_nmos[ids] from=34n to=50n
-if cgm3 lt cgmin
-  let cgmin = cgm3
-end
-if cgn3 lt cgmin_nt
-  let cgmin_nt = cgn3
-end
-meas tran cgm4 min @n.xbb.xmcg4.nsg13_lv_nmos[ids] from=10n to=130n
-meas tran cgn4 min @n.xbb.xmcg4.nsg13_lv_nmos[ids] from=34n to=50n
-meas tran cga4 avg @n.xbb.xmcg4.nsg13_lv_nmos[ids] from=34n to=50n
-if cgm4 lt cgmin
-  let cgmin = cgm4
-end
-if cgn4 lt cgmin_nt
-  let cgmin_nt = cgn4
-end
-meas tran cgm5 min @n.xbb.xmcg5.nsg13_lv_nmos[ids] from=10n to=130n
-meas tran cgn5 min @n.xbb.xmcg5.nsg13_lv_nmos[ids] from=34n to=50n
-meas tran cga5 avg @n.xbb.xmcg5.nsg13_lv_nmos[ids] from=34n to=50n
-if cgm5 lt cgmin
-  let cgmin = cgm5
-end
-if cgn5 lt cgmin_nt
-  let cgmin_nt = cgn5
-end
-meas tran cgm6 min @n.xbb.xmcg6.nsg13_lv_nmos[ids] from=10n to=130n
-meas tran cgn6 min @n.xbb.xmcg6.nsg13_lv_nmos[ids] from=34n to=50n
-meas tran cga6 avg @n.xbb.xmcg6.nsg13_lv_nmos[ids] from=34n to=50n
-if cgm6 lt cgmin
-  let cgmin = cgm6
-end
-if cgn6 lt cgmin_nt
-  let cgmin_nt = cgn6
-end
-meas tran cgm7 min @n.xbb.xmcg7.nsg13_lv_nmos[ids] from=10n to=130n
-meas tran cgn7 min @n.xbb.xmcg7.nsg13_lv_nmos[ids] from=34n to=50n
-meas tran cga7 avg @n.xbb.xmcg7.nsg13_lv_nmos[ids] from=34n to=50n
-if cgm7 lt cgmin
-  let cgmin = cgm7
-end
-if cgn7 lt cgmin_nt
-  let cgmin_nt = cgn7
-end
-let t1 = cga0*1e6
-echo icg_avg_notone_ua = $&t1
-let t1 = cgmin_nt*1e6
-echo icg_min_notone_ua = $&t1
-let t1 = cgmin*1e6
-echo icg_min_run_ua = $&t1
-meas tran za2 avg v(iout0) from=38n to=40n
-meas tran zbb2 avg v(iout0) from=70n to=72n
-let zin = (zbb2 - za2)/20u
-echo zin_step_iout0_slot2_7u_ohm = $&zin
-meas tran za0 avg v(iout0) from=34n to=36n
-meas tran zbb0 avg v(iout0) from=66n to=68n
-let zin = (zbb0 - za0)/20u
-echo zin_step_iout0_slot0_none_ohm = $&zin
-meas tran za6 avg v(iout0) from=46n to=48n
-meas tran zbb6 avg v(iout0) from=78n to=80n
-let zin = (zbb6 - za6)/20u
-echo zin_step_iout0_slot6_7u_outn_ohm = $&zin
-meas tran za4 avg v(iout0) from=42n to=44n
-meas tran zbb4 avg v(iout0) from=74n to=76n
-let zin = (zbb4 - za4)/20u
-echo zin_step_iout0_slot4_none2_ohm = $&zin
-meas tran ib_dcore avg i(vdd_d) from=34n to=50n
-let t1 = -ib_dcore*1e3
-echo i_dcore_ma = $&t1
-meas tran ib_bb avg i(vdd_b) from=34n to=50n
-let t1 = -ib_bb*1e3
-echo i_bb_ma = $&t1
-meas tran ib_bias avg i(vdd_s) from=34n to=50n
-let t1 = -ib_bias*1e3
-echo i_bias_ma = $&t1
+* supply currents
+meas tran ib avg i(vdd_d) from=226n to=242n
+let t = -ib*1e3
+echo i_dcore_ma = $&t
+meas tran ib avg i(vdd_b) from=226n to=242n
+let t = -ib*1e3
+echo i_bb_ma = $&t
+meas tran ib avg i(vdd_s) from=226n to=242n
+let t = -ib*1e3
+echo i_bias_ma = $&t
+* G_dn: baseband pattern of the path currents over [306,322] less their DC
+let ib = vector(8)
 let re = 0
 let im = 0
-meas tran it0 avg i(vm0) from=114n to=130n
-let ib0 = it0 - idc0
-let t1 = ib0*1e6
-echo ibase_iout0_ua = $&t1
-let re = re + ib0*cos(0*pi/4)
-let im = im + ib0*sin(0*pi/4)
-meas tran it1 avg i(vm1) from=114n to=130n
-let ib1 = it1 - idc1
-let t1 = ib1*1e6
-echo ibase_iout1_ua = $&t1
-let re = re + ib1*cos(1*pi/4)
-let im = im + ib1*sin(1*pi/4)
-meas tran it2 avg i(vm2) from=114n to=130n
-let ib2 = it2 - idc2
-let t1 = ib2*1e6
-echo ibase_iout2_ua = $&t1
-let re = re + ib2*cos(2*pi/4)
-let im = im + ib2*sin(2*pi/4)
-meas tran it3 avg i(vm3) from=114n to=130n
-let ib3 = it3 - idc3
-let t1 = ib3*1e6
-echo ibase_iout3_ua = $&t1
-let re = re + ib3*cos(3*pi/4)
-let im = im + ib3*sin(3*pi/4)
-meas tran it4 avg i(vm4) from=114n to=130n
-let ib4 = it4 - idc4
-let t1 = ib4*1e6
-echo ibase_iout4_ua = $&t1
-let re = re + ib4*cos(4*pi/4)
-let im = im + ib4*sin(4*pi/4)
-meas tran it5 avg i(vm5) from=114n to=130n
-let ib5 = it5 - idc5
-let t1 = ib5*1e6
-echo ibase_iout5_ua = $&t1
-let re = re + ib5*cos(5*pi/4)
-let im = im + ib5*sin(5*pi/4)
-meas tran it6 avg i(vm6) from=114n to=130n
-let ib6 = it6 - idc6
-let t1 = ib6*1e6
-echo ibase_iout6_ua = $&t1
-let re = re + ib6*cos(6*pi/4)
-let im = im + ib6*sin(6*pi/4)
-meas tran it7 avg i(vm7) from=114n to=130n
-let ib7 = it7 - idc7
-let t1 = ib7*1e6
-echo ibase_iout7_ua = $&t1
-let re = re + ib7*cos(7*pi/4)
-let im = im + ib7*sin(7*pi/4)
+let j = 0
+while j < 8
+  meas tran it avg i(vm{$&j}) from=306n to=322n
+  let ib[j] = it - idc[j]
+  let re = re + ib[j]*cos(j*pi/4)
+  let im = im + ib[j]*sin(j*pi/4)
+  let j = j + 1
+end
 let iamp = 2*sqrt(re*re + im*im)/8
-let iph = 0
-let res2 = 0
 let thr = atan(im/re)
-if re lt 0
+if re < 0
   let thr = thr + pi
 end
-let e = ib0 - iamp*cos(thr - 0*pi/4)
-let res2 = res2 + e*e
-let e = ib1 - iamp*cos(thr - 1*pi/4)
-let res2 = res2 + e*e
-let e = ib2 - iamp*cos(thr - 2*pi/4)
-let res2 = res2 + e*e
-let e = ib3 - iamp*cos(thr - 3*pi/4)
-let res2 = res2 + e*e
-let e = ib4 - iamp*cos(thr - 4*pi/4)
-let res2 = res2 + e*e
-let e = ib5 - iamp*cos(thr - 5*pi/4)
-let res2 = res2 + e*e
-let e = ib6 - iamp*cos(thr - 6*pi/4)
-let res2 = res2 + e*e
-let e = ib7 - iamp*cos(thr - 7*pi/4)
-let res2 = res2 + e*e
+let res2 = 0
+let j = 0
+while j < 8
+  let e = ib[j] - iamp*cos(thr - j*pi/4)
+  let res2 = res2 + e*e
+  let j = j + 1
+end
 let fitres = sqrt(res2/8)/iamp
 let vc = v(outp)*cos(2*pi*62.5e6*time)
 let vs = v(outp)*sin(2*pi*62.5e6*time)
-meas tran vci integ vc from=114n to=130n
-meas tran vsi integ vs from=114n to=130n
+meas tran vci integ vc from=306n to=322n
+meas tran vsi integ vs from=306n to=322n
 let vamp = 2*sqrt(vci*vci + vsi*vsi)/16n
 let gdn = iamp/vamp
-let gu = gdn/3.41
-let t1 = iamp*1e6
-echo ibase_amp_ua = $&t1
-let t1 = vamp*1e3
-echo vout_amp_mv = $&t1
-let t1 = gdn*1e3
-echo g_dn_ms = $&t1
-let t1 = gu*1e3
-echo g_u_ms = $&t1
+let t = iamp*1e6
+echo ibase_amp_ua = $&t
+let t = vamp*1e3
+echo vout_amp_mv = $&t
+let t = gdn*1e3
+echo g_dn_ms = $&t
+let thv = atan(-vsi/vci)
+if vci < 0
+  let thv = thv + pi
+end
+let t = 180/pi*(thr - thv)
+while t > 180
+  let t = t - 360
+end
+while t < -180
+  let t = t + 360
+end
+echo g_dn_deg = $&t
+let t = gdn*$zbm
+echo gdn_zb = $&t
 echo fit_residual_rel = $&fitres
-meas tran bbd1 avg v(bb0) from=114n to=130n
-meas tran bbd2 avg v(bb4) from=114n to=130n
-meas tran bbn1 avg v(bb0) from=34n to=50n
-meas tran bbn2 avg v(bb4) from=34n to=50n
-let t1 = 1e3*((bbd1 - bbd2) - (bbn1 - bbn2))
-echo bb_pair0_shift_mv = $&t1
+* DR16 offsets
+let e = vector(4)
+let vdo = vector(4)
+let zb = vector(4)
+let vdo[0] = $vdo0
+let vdo[1] = $vdo1
+let vdo[2] = $vdo2
+let vdo[3] = $vdo3
+let zb[0] = $zb0
+let zb[1] = $zb1
+let zb[2] = $zb2
+let zb[3] = $zb3
+let re1 = 0
+let im1 = 0
+let re3 = 0
+let im3 = 0
+let k = 0
+while k < 4
+  let e[k] = -vdo[k]/zb[k] + (idc[k] - idc[k+4])
+  let t = e[k]*1e6
+  echo off_pair{$&k}_iout_ua = $&t
+  let t = e[k]*1e6/8
+  echo off_pair{$&k}_node_ua = $&t
+  let t = -e[k]*zb[k]*1e3
+  echo off_pair{$&k}_mv = $&t
+  let re1 = re1 + e[k]*cos(k*pi/4)
+  let im1 = im1 - e[k]*sin(k*pi/4)
+  let re3 = re3 + e[k]*cos(3*k*pi/4)
+  let im3 = im3 - e[k]*sin(3*k*pi/4)
+  let k = k + 1
+end
+let t = 1e3*sqrt(re1*re1 + im1*im1)/4/gdn
+echo off_flo_vout_mv = $&t
+let t = 1e6*sqrt(re3*re3 + im3*im3)/4
+echo off_3flo_iout_ua = $&t
+let t = 1e3*sqrt(re3*re3 + im3*im3)/4*$zbm
+echo off_3flo_bb_mv = $&t
 .endc
 .end

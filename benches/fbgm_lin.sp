@@ -1,99 +1,159 @@
-fbgm_lin: fbgm transfer, 1 dB current and output resistance (schematic)
-* fbgm alone. top is driven from an ideal source at the TIA output level (0.6 V), outp/outn are held
-* at vdd/2 by ideal sources (stand-in for vout, so the output current is read directly).
-* op: bias, supply current and DC current into vout; ac: gm_f from top (coupling included) at fLO and
-* 3fLO; dc sweep of outp: output resistance; tran: slow triangle (10 MHz, far above the input
-* high-pass at ~0.2 MHz, far below any pole), incremental gm against the gate voltage of the device
-* pair, and the output current at which it has dropped 1 dB on either side of the bias.
+fbgm_lin: fbgm current, gm_f at fLO and 3fLO, 1 dB output current, Cin and Cout (schematic)
+* fbgm fed by the bias block (ibf); top/ton driven from an ideal source at the tia's output level
+* (0.6 V); outp/outn held by sources that read the output current, at amp_a's output level: a real
+* amp_a with its source and board capacitors sits beside (not connected) and sets the hold level
+* after a first operating point.
+* op: supply current (fbgm's own supply) and the DC current into vout. ac: gm_f = -i_out/v(top) at
+* fLO and 3fLO (62.5, 187.5 MHz), Cin = Im(i_top)/(w v) at fLO, and with outp driven instead, the
+* output capacitance and resistance at fLO. tran: fs high for the first 20 ns, then a 10 MHz triangle
+* of +-0.5 V on top (far above the 0.15 MHz coupling corner); incremental gm = d(i_out)/d(v(top))
+* against its value at the bias point, and the output current at which it has moved 1 dB on either
+* side (0 printed = never within the swing), and the incremental gm at +-5.4 mA (the -15 dBm blocker's
+* 3.6 mA x 1.5) in dB against the bias point (0 printed = the swing never reached 5.4 mA).
+.param vtop=0.6 vo=0.6
 vsup vdd 0 {vdd}
-vtop top 0 dc 0.6 ac 1 pwl(0 0.6 25n 1.05 75n 0.15 100n 0.6) r=0
-vton ton 0 dc 0.6
-voutp outp 0 {vdd/2}
-voutn outn 0 {vdd/2}
-xdut top ton outp outn vdd 0 fbgm
+vsf vddf 0 {vdd}
+xbias vdd 0 ibup ibtia ibdc ibbb iba ibf vx bias
+xpup pu pu vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
+vmup pu ibup 0
+xnt ibtia ibtia 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xnd ibdc ibdc 0 0 sg13_lv_nmos w=2.6u l=0.13u ng=1
+xnb ibbb ibbb 0 0 sg13_lv_nmos w=8u l=0.3u ng=2
+vfs fs 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+vtp top 0 dc {vtop} ac 1 pwl(0 {vtop} 50n {vtop} 75n {vtop+0.5} 125n {vtop-0.5} 175n {vtop+0.5} 200n {vtop})
+vtn ton 0 dc {vtop}
+vop outp 0 dc {vo} ac 0
+von outn 0 dc {vo}
+xdut top ton outp outn ibf fs vddf 0 fbgm
+* amp_a beside, for the level of vout
+rsa 0 sa 25
+rsb 0 sb 25
+csa sa ina 1n
+csb sb inb 1n
+xa ina inb aop aon ina inb iba fs vdd 0 amp_a
 .control
-save all
+set noaskquit
+alter vfs dc 0
 op
-let idd = -i(vsup)
-let iout_dc = i(voutp)
-let vtr = v(xdut.vtr)
-let x = idd*1e3
-echo "fbgm_idd_ma = $&x"
-let x = iout_dc*1e6
-echo "iout_dc_ua = $&x"
-echo "vtrip_v = $&vtr"
-* ---- small-signal gm_f from top, at fLO and 3fLO (500 MHz clock) ----
+let x = v(aop)
+alter vop dc = $&x
+alter von dc = $&x
+echo vout_hold_v = $&x
+op
+let x = -i(vsf)*1e3
+echo idd_ma = $&x
+let x = i(vop)*1e6
+echo iout_dc_ua = $&x
+let x = v(ibf)
+echo vibf = $&x
+let x = v(xdut.nbf)
+echo vnbf = $&x
+* ---- gm_f and Cin ----
 ac lin 3 62.5e6 187.5e6
-let gmf = -i(voutp)/v(top)
-let gmf_flo = abs(gmf[0])*1e3
-let gmf_3flo = abs(gmf[2])*1e3
-let ph_flo = 180/pi*cph(gmf)
-let ph0 = ph_flo[0]
-let cin = imag(-i(vtop))/(2*pi*frequency)
-let cin0 = cin[0]*1e12
-echo "gm_f_ms = $&gmf_flo"
-echo "gm_f_3flo_ms = $&gmf_3flo"
-echo "gm_f_phase_deg = $&ph0"
-echo "cin_pf = $&cin0"
-* ---- output resistance at vout = vdd/2 ----
-dc voutp 0.5 0.7 0.01
-let g = deriv(i(voutp))
-let mid = 10
-let rout = 1/abs(g[mid])
-echo "rout_ohm = $&rout"
-* ---- large signal: slow triangle ----
-tran 0.05n 200n 100n
-let vg = v(xdut.gp)
-let io = i(voutp)
-let gmi = -deriv(io)/deriv(vg)
-* bias point: where top crosses 0.6 V on the way down (t = 150 ns)
-meas tran gm0 find gmi at=150n
+let gmf = -i(vop)/v(top)
+let m = abs(gmf)*1e3
+let p = 180/pi*cph(gmf)
+let cin = -imag(i(vtp))/(2*pi*frequency)*1e12
+let x = m[0]
+echo gm_f_ms = $&x
+let x = p[0]
+echo gm_f_phase_deg = $&x
+let x = m[2]
+echo gm_f_3flo_ms = $&x
+let x = p[2]
+echo gm_f_3flo_phase_deg = $&x
+let x = cin[0]
+echo cin_pf = $&x
+* ---- output capacitance and resistance at fLO ----
+alter vtp acmag=0
+alter vop acmag=1
+ac lin 3 62.5e6 187.5e6
+let y = -i(vop)
+let cout = imag(y)/(2*pi*frequency)*1e12
+let rout = 1/real(y)
+let x = cout[0]
+echo cout_pf = $&x
+let x = rout[0]
+echo rout_ohm = $&x
+* ---- large signal ----
+alter vfs pwl = [ 0 1.2 20n 1.2 20.1n 0 ]
+tran 0.1n 200n 52n
+let io = -i(vop)
+let gi = deriv(io)/deriv(v(top))
+meas tran g0 find gi at=150n
 meas tran i0 find io at=150n
-let lim = gm0*0.8913
-* scan from the bias point both ways for the first drop below 1 dB
-let n = length(gmi)
+let lim_lo = g0*0.8913
+let lim_hi = g0*1.122
+let n = length(gi)
 let k = 0
 let kb = 0
 while k < n
-  if time[k] < 150n
+  if time[k] lt 150n
     let kb = k
   end
   let k = k + 1
 end
+* from the bias point up the rising ramp (top up: NMOS sinks) and back down it (PMOS sources)
+let isnk = 0
 let k = kb
-let isrc = 0
 while k < n
-  if time[k] > 174n
+  if time[k] gt 174n
     break
   end
-  if gmi[k] < lim
+  if (gi[k] lt lim_lo) or (gi[k] gt lim_hi)
+    let isnk = io[k] - i0
+    break
+  end
+  let k = k + 1
+end
+let isrc = 0
+let k = kb
+while k gt 0
+  if time[k] lt 126n
+    break
+  end
+  if (gi[k] lt lim_lo) or (gi[k] gt lim_hi)
     let isrc = io[k] - i0
+    break
+  end
+  let k = k - 1
+end
+* incremental gm at +-5.4 mA against the bias point (dB)
+let gsnk = 0
+let gsrc = 0
+let k = kb
+while k < n
+  if time[k] gt 174n
+    break
+  end
+  if io[k] - i0 gt 5.4e-3
+    let gsnk = db(gi[k]/g0)
     break
   end
   let k = k + 1
 end
 let k = kb
-let isnk = 0
-while k > 0
-  if time[k] < 126n
+while k gt 0
+  if time[k] lt 126n
     break
   end
-  if gmi[k] < lim
-    let isnk = io[k] - i0
+  if io[k] - i0 lt -5.4e-3
+    let gsrc = db(gi[k]/g0)
     break
   end
   let k = k - 1
 end
-* 0 printed for a side means gm never dropped 1 dB within the triangle's swing
-let gm0m = gm0*1e3
-let isrcm = abs(isrc)*1e3
-let isnkm = abs(isnk)*1e3
-echo "gm_gate_ms = $&gm0m"
-echo "i1db_source_ma = $&isrcm"
-echo "i1db_sink_ma = $&isnkm"
-let iomax = (vecmax(io) - i0)*1e3
-let iomin = (vecmin(io) - i0)*1e3
-echo "iout_swing_max_ma = $&iomax"
-echo "iout_swing_min_ma = $&iomin"
+echo gm_at_sink_5m4_db = $&gsnk
+echo gm_at_source_5m4_db = $&gsrc
+let x = g0*1e3
+echo gm_tran_ms = $&x
+let x = abs(isrc)*1e3
+echo i1db_source_ma = $&x
+let x = abs(isnk)*1e3
+echo i1db_sink_ma = $&x
+let x = (vecmax(io) - i0)*1e3
+echo iout_swing_max_ma = $&x
+let x = (vecmin(io) - i0)*1e3
+echo iout_swing_min_ma = $&x
 .endc
 .end

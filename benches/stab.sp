@@ -69,6 +69,9 @@ xb_un5 un5 0 vb 0 sg13g2_buf_4
 xb_un6 un6 0 vb 0 sg13g2_buf_4
 xb_un7 un7 0 vb 0 sg13g2_buf_4
 ven en 0 {vdd}
+* fs low (running: the coupling bias resistors in place), mode 0
+vfs fs 0 0
+vmd mode 0 0
 * the probes (joints that rodeo_top closes by wires)
 vp_a inp rfp dc 0 ac 0
 ip_a 0 rfp dc 0 ac 0
@@ -89,7 +92,7 @@ vp_vn outn fbon dc 0 ac 0
 ip_vn 0 fbon dc 0 ac 0
 xcore inp inn outp outn rfp rfn fbop fbon top ton fbp fbn cma0 cma1 cma2 cma3 cmb0 cmb1 cmb2 cmb3
 + en ckp ckn rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7
-+ up0 up1 up2 up3 up4 up5 up6 up7 un0 un1 un2 un3 un4 un5 un6 un7 vdd 0 rodeo_core
++ up0 up1 up2 up3 up4 up5 up6 up7 un0 un1 un2 un3 un4 un5 un6 un7 fs mode vdd 0 rodeo_core
 .control
 op
 print v(inp) v(outp) v(top) v(cma0) i(vdd)

@@ -7,10 +7,12 @@ startup: every self-biased block reaches its operating point after a real supply
 * benches/settle.py takes, for every monitored node, the last instant it lies more than 5 mV from
 * that operating point; a node that ends the run outside 5 mV fails the row (second design review,
 * case 1: a reference left in its zero-current state must not pass).
-* Monitored: the bias block's reference nodes and outputs (currents set by their gate voltages),
-* vx, vcmref, amp_a's self-biased inputs and outputs, the tia's inputs and outputs, fbgm's replica
-* and gate bias. Not monitored: iout and bb, whose DC with a frozen clock depends on which phase
-* the stopped clock generator's latches hold (they are not reset), which the .op cannot know.
+* Monitored: the bias block's reference and cascode nodes and its outputs, vx, vcmref, amp_a's
+* inputs, outputs and PMOS gates, the tia's inputs, outputs, bias and PMOS gates, fbgm's gates and
+* bias, dcore's bus biases and servo nodes, bb's common-gate bias and gm reference. The clock
+* generator is held in reset, so fs is high: every coupling bias resistor is shorted. Not
+* monitored: iout and bb, the frozen canceler loop's nodes, whose DC in reset is that of one held
+* slot and not an operating point of the running circuit.
 .include ../cells/rodeo_top.spice
 .options reltol=1e-4 method=gear klu
 vdd vdd 0 dc {vdd} pwl(0 0 200n {vdd})
@@ -28,15 +30,25 @@ cln outn 0 250f
 xtop inp inn outp outn clk mode en rst_n vdd 0 rodeo_top
 .control
 op
-wrdata startup_op.dat v(xtop.xcore.xbias.nb) v(xtop.xcore.xbias.pb) v(xtop.xcore.vx) v(xtop.xcore.ibdc)
-+ v(xtop.xcore.ibbb) v(xtop.xcore.ibup) v(xtop.xcore.ibtia) v(xtop.xcore.vcmref) v(inp) v(inn) v(outp)
-+ v(outn) v(xtop.xcore.tip) v(xtop.xcore.tin) v(xtop.top) v(xtop.ton) v(xtop.xcore.xf.vtr)
-+ v(xtop.xcore.xf.gp) v(xtop.xcore.xf.gn)
+wrdata startup_op.dat v(xtop.xcore.xbias.ng) v(xtop.xcore.xbias.pg) v(xtop.xcore.xbias.np)
++ v(xtop.xcore.xbias.vcn) v(xtop.xcore.xbias.vcp) v(xtop.xcore.vx) v(xtop.xcore.ibdc)
++ v(xtop.xcore.ibbb) v(xtop.xcore.ibup) v(xtop.xcore.ibtia) v(xtop.xcore.iba) v(xtop.xcore.ibf)
++ v(xtop.xcore.vcmref) v(inp) v(inn) v(outp) v(outn) v(xtop.xcore.xa.gpp) v(xtop.xcore.xa.gpn)
++ v(xtop.xcore.tip) v(xtop.xcore.tin) v(xtop.top) v(xtop.ton) v(xtop.xcore.xt.vb)
++ v(xtop.xcore.xt.vpi) v(xtop.xcore.xt.gsp) v(xtop.xcore.xt.gpp) v(xtop.xcore.xt.gpn)
++ v(xtop.xcore.xf.nbf) v(xtop.xcore.xf.gnp) v(xtop.xcore.xf.gpp) v(xtop.xcore.xf.gnn)
++ v(xtop.xcore.xf.gpn) v(xtop.xcore.xd.vbn) v(xtop.xcore.xd.vbp) v(xtop.xcore.xd.sp)
++ v(xtop.xcore.xd.sm) v(xtop.xcore.xbb.vcg) v(xtop.xcore.xbb.pg) v(xtop.xcore.xbb.n1)
 tran 1n 3000n 0 20n
-wrdata startup.dat v(xtop.xcore.xbias.nb) v(xtop.xcore.xbias.pb) v(xtop.xcore.vx) v(xtop.xcore.ibdc)
-+ v(xtop.xcore.ibbb) v(xtop.xcore.ibup) v(xtop.xcore.ibtia) v(xtop.xcore.vcmref) v(inp) v(inn) v(outp)
-+ v(outn) v(xtop.xcore.tip) v(xtop.xcore.tin) v(xtop.top) v(xtop.ton) v(xtop.xcore.xf.vtr)
-+ v(xtop.xcore.xf.gp) v(xtop.xcore.xf.gn)
-echo "settle: nodes bias.nb bias.pb vx ibdc ibbb ibup ibtia vcmref inp inn outp outn tip tin top ton fbgm.vtr fbgm.gp fbgm.gn"
+wrdata startup.dat v(xtop.xcore.xbias.ng) v(xtop.xcore.xbias.pg) v(xtop.xcore.xbias.np)
++ v(xtop.xcore.xbias.vcn) v(xtop.xcore.xbias.vcp) v(xtop.xcore.vx) v(xtop.xcore.ibdc)
++ v(xtop.xcore.ibbb) v(xtop.xcore.ibup) v(xtop.xcore.ibtia) v(xtop.xcore.iba) v(xtop.xcore.ibf)
++ v(xtop.xcore.vcmref) v(inp) v(inn) v(outp) v(outn) v(xtop.xcore.xa.gpp) v(xtop.xcore.xa.gpn)
++ v(xtop.xcore.tip) v(xtop.xcore.tin) v(xtop.top) v(xtop.ton) v(xtop.xcore.xt.vb)
++ v(xtop.xcore.xt.vpi) v(xtop.xcore.xt.gsp) v(xtop.xcore.xt.gpp) v(xtop.xcore.xt.gpn)
++ v(xtop.xcore.xf.nbf) v(xtop.xcore.xf.gnp) v(xtop.xcore.xf.gpp) v(xtop.xcore.xf.gnn)
++ v(xtop.xcore.xf.gpn) v(xtop.xcore.xd.vbn) v(xtop.xcore.xd.vbp) v(xtop.xcore.xd.sp)
++ v(xtop.xcore.xd.sm) v(xtop.xcore.xbb.vcg) v(xtop.xcore.xbb.pg) v(xtop.xcore.xbb.n1)
+echo "settle: nodes bias.ng bias.pg bias.np bias.vcn bias.vcp vx ibdc ibbb ibup ibtia iba ibf vcmref inp inn outp outn amp_a.gpp amp_a.gpn tip tin top ton tia.vb tia.vpi tia.gsp tia.gpp tia.gpn fbgm.nbf fbgm.gnp fbgm.gpp fbgm.gnn fbgm.gpn dcore.vbn dcore.vbp dcore.sp dcore.sm bb.vcg bb.pg bb.n1"
 .endc
 .end

@@ -1,34 +1,56 @@
-up_path: upmix + tia + fbgm at tt, 500 MHz clock, mode 0 (fLO = 62.5 MHz) (schematic)
-* Clock and phases from benches/inc/phases_k1_500.inc (kit sg13g2_buf_4 drivers, real edges).
-* bb[j] = vcmref + B*cos(theta - j*45 deg), DC pattern, B = 10 mV (bamp; bv in .control), theta = 0; vcmref is taken from
-* the upmix replica in a first .op and loaded with alterparam. ibup sinks and ibtia sources 40 uA
-* (bias-block stand-ins). fbgm drives the vout stand-in: 80 ohm rppd to vdd/2 plus 1 pF, per side.
-* Ammeters: vmtp/vmtn between the upmix outputs and the tia inputs, vmop/vmon between fbgm and vout.
-* Coherent DFT over two whole LO periods (32-64 ns) after the start-up:
-*   g_uu = |I_tip(fLO)| / (13.6 B)      (13.6: the 8-path pattern sum into tip, architecture notation)
-*   alpha*RF = |V_top(fLO)| / |I_tip(fLO)|,  gm_f = |I_outp(fLO)| / |V_top(fLO)|
-*   and each block's mean supply current over the window.
-.param vcmb = 0.627 bamp = 10m theta = 0
+up_path: up path gain, baseband pattern to top at fLO, mode 0, fclk = 500 MHz (schematic)
+* upmix + tia + fbgm fed from the bias block, clock and phases from benches/inc/phases_k1_500.inc
+* (kit buffers, real edges). bb[j] = vcmref + B*cos(-j*45 deg), B = 10 mV, each through a 10 kohm
+* rppd with 16 pF on the node (bb's output node); vcmref comes from a first .op. fbgm drives the
+* vout stand-in: 80 ohm rppd to vdd/2 and 1 pF per side. fs = 0, mode = 0.
+* Window: two LO periods, 160-192 ns, after the tia's DC servo has taken the clock-start step (~150 ns);
+* single-bin DFT at fLO (and 3, 5, 7 fLO of the tip current). top_drift_mv: mean top over 160-192 ns
+* against 128-160 ns (the servo's tail).
+*   g_uu      = |I_tip(fLO)| / (13.6*B)                per unit, into the tia's tip pin
+*   alpha_rf  = |V_top(fLO)| / |I_tip(fLO)|
+*   up gain   = |V_top - V_ton| / (2*B) at fLO (dB), and its phase against the pattern
+*   gm_f      = |I_outp(fLO)| / |V_top(fLO)|, each block's mean supply current
+.param vcmb = 0.8 bamp = 10m
 vsup vdd 0 {vdd}
 vsu vddu vdd 0
 vst vddt vdd 0
 vsf vddf vdd 0
-iup ibup 0 dc 40u
-itia 0 ibtia dc 40u
+xbias vdd 0 ibup ibtia ibdc ibbb iba ibf vx bias
+xldc ibdc ibdc 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+xlbb ibbb ibbb 0 0 sg13_lv_nmos w=8u l=0.3u ng=2
+xlia iba iba vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1
 .include inc/phases_k1_500.inc
 xup bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 tipu tinu ckp ckn up0 up1 up2 up3 up4 up5 up6 up7 un0 un1 un2 un3 un4 un5 un6 un7 ibup vcmref vddu 0 upmix
-vbb0 bb0 0 dc {vcmb + bamp*cos(theta - 0*0.7853981634)}
-vbb1 bb1 0 dc {vcmb + bamp*cos(theta - 1*0.7853981634)}
-vbb2 bb2 0 dc {vcmb + bamp*cos(theta - 2*0.7853981634)}
-vbb3 bb3 0 dc {vcmb + bamp*cos(theta - 3*0.7853981634)}
-vbb4 bb4 0 dc {vcmb + bamp*cos(theta - 4*0.7853981634)}
-vbb5 bb5 0 dc {vcmb + bamp*cos(theta - 5*0.7853981634)}
-vbb6 bb6 0 dc {vcmb + bamp*cos(theta - 6*0.7853981634)}
-vbb7 bb7 0 dc {vcmb + bamp*cos(theta - 7*0.7853981634)}
+vbb0 sb0 0 dc {vcmb + bamp*cos(-0*0.7853981634)}
+vbb1 sb1 0 dc {vcmb + bamp*cos(-1*0.7853981634)}
+vbb2 sb2 0 dc {vcmb + bamp*cos(-2*0.7853981634)}
+vbb3 sb3 0 dc {vcmb + bamp*cos(-3*0.7853981634)}
+vbb4 sb4 0 dc {vcmb + bamp*cos(-4*0.7853981634)}
+vbb5 sb5 0 dc {vcmb + bamp*cos(-5*0.7853981634)}
+vbb6 sb6 0 dc {vcmb + bamp*cos(-6*0.7853981634)}
+vbb7 sb7 0 dc {vcmb + bamp*cos(-7*0.7853981634)}
+xrb0 sb0 bb0 0 rppd w=0.5u l=19u
+xrb1 sb1 bb1 0 rppd w=0.5u l=19u
+xrb2 sb2 bb2 0 rppd w=0.5u l=19u
+xrb3 sb3 bb3 0 rppd w=0.5u l=19u
+xrb4 sb4 bb4 0 rppd w=0.5u l=19u
+xrb5 sb5 bb5 0 rppd w=0.5u l=19u
+xrb6 sb6 bb6 0 rppd w=0.5u l=19u
+xrb7 sb7 bb7 0 rppd w=0.5u l=19u
+xcb0 bb0 0 cap_cmim w=103u l=103u
+xcb1 bb1 0 cap_cmim w=103u l=103u
+xcb2 bb2 0 cap_cmim w=103u l=103u
+xcb3 bb3 0 cap_cmim w=103u l=103u
+xcb4 bb4 0 cap_cmim w=103u l=103u
+xcb5 bb5 0 cap_cmim w=103u l=103u
+xcb6 bb6 0 cap_cmim w=103u l=103u
+xcb7 bb7 0 cap_cmim w=103u l=103u
 vmtp tipu tip 0
 vmtn tinu tin 0
-xtia tip tin top ton top ton ibtia vddt 0 tia
-xfb top ton outpf outnf vddf 0 fbgm
+vmode mode 0 0
+vfs fs 0 0
+xtia tip tin top ton top ton ibtia mode fs vddt 0 tia
+xfb top ton outpf outnf ibf fs vddf 0 fbgm
 vmop outpf outp 0
 vmon outnf outn 0
 xrvp outp vcm 0 rppd w=10u l=2.9u
@@ -42,78 +64,58 @@ let vc = v(vcmref)
 echo "vcmref_v = $&vc"
 alterparam vcmb = $&vc
 reset
-save i(vmtp) i(vmtn) v(top) v(ton) i(vmop) i(vmon) i(vsu) i(vst) i(vsf) v(tip) v(tin)
-tran 10p 64n 32n 20p
+save i(vmtp) i(vmtn) v(top) v(ton) i(vmop) i(vsu) i(vst) i(vsf)
+tran 10p 192n 128n 20p
+meas tran top_early avg v(top) from=128n to=160n
+set tearly = "$&top_early"
 linearize
+* window mask: 160-192 ns
+let m = time ge 160e-9
+let nm1 = 1/mean(m)
 let f0 = 62.5e6
+let b = 10e-3
 let w0 = 2*pi*f0
+* phasors at k*fLO: x = 2*nm1*mean(m*v*exp(-j*k*w0*t))
 let c1 = cos(w0*time)
 let s1 = sin(w0*time)
-let c3 = cos(3*w0*time)
-let s3 = sin(3*w0*time)
-let c5 = cos(5*w0*time)
-let s5 = sin(5*w0*time)
 let itp = i(vmtp)
-let itn = i(vmtn)
-let itd = itp - itn
-let ait = 2*sqrt(mean(itp*c1)^2 + mean(itp*s1)^2)
-let aitd = 2*sqrt(mean(itd*c1)^2 + mean(itd*s1)^2)
-let ait3 = 2*sqrt(mean(itp*c3)^2 + mean(itp*s3)^2)
-let ait5 = 2*sqrt(mean(itp*c5)^2 + mean(itp*s5)^2)
-let vtp = v(top)
 let vtd = v(top) - v(ton)
-let avt = 2*sqrt(mean(vtp*c1)^2 + mean(vtp*s1)^2)
-let avtd = 2*sqrt(mean(vtd*c1)^2 + mean(vtd*s1)^2)
+let vtp = v(top)
 let iop = i(vmop)
-let aio = 2*sqrt(mean(iop*c1)^2 + mean(iop*s1)^2)
-let ph_it = 180/pi*ph(mean(itp*c1) - j(mean(itp*s1)))
-let ph_vt = 180/pi*ph(mean(vtp*c1) - j(mean(vtp*s1)))
-let ph_io = 180/pi*ph(mean(iop*c1) - j(mean(iop*s1)))
-let bv = 10e-3
-let guu = ait/(13.6*bv)*1e3
-let arf = avt/ait
-let gmf = aio/avt*1e3
-let itua = ait*1e6
-let iodc = mean(iop)*1e6
-let itdc = mean(itp)*1e6
-let vtdc = mean(vtp)
-let iu = -mean(i(vsu))*1e3
-let it = -mean(i(vst))*1e3
-let ifb = -mean(i(vsf))*1e3
-let aio_ua = aio*1e6
-let r3 = 20*log10(ait3/ait)
-let r5 = 20*log10(ait5/ait)
-* phases relative to inversion (both stages invert): excess lag in degrees, wrapped to (-180, 180]
-let tia_ph = ph_vt - ph_it + 180
-if tia_ph > 180
-  let tia_ph = tia_ph - 360
-end
-if tia_ph < -180
-  let tia_ph = tia_ph + 360
-end
-let fb_ph = ph_io - ph_vt + 180
-if fb_ph > 180
-  let fb_ph = fb_ph - 360
-end
-if fb_ph < -180
-  let fb_ph = fb_ph + 360
-end
-let l0part = 13.6*guu*1e-3*arf*gmf*1e-3
+let pit = 2*(nm1*mean(m*itp*c1) - j(nm1*mean(m*itp*s1)))
+let pvd = 2*(nm1*mean(m*vtd*c1) - j(nm1*mean(m*vtd*s1)))
+let pvt = 2*(nm1*mean(m*vtp*c1) - j(nm1*mean(m*vtp*s1)))
+let pio = 2*(nm1*mean(m*iop*c1) - j(nm1*mean(m*iop*s1)))
+let guu = mag(pit)/(13.6*b)*1e3
+let arf = mag(pvt)/mag(pit)
+let gain = 20*log10(mag(pvd)/(2*b))
+let ph = 180/pi*cph(pvd)
+let tph = 180/pi*(cph(pvt) - cph(pit)) + 180
+let gmf = mag(pio)/mag(pvt)*1e3
 echo "g_uu_ms = $&guu"
-echo "i_tip_flo_ua = $&itua"
-echo "i_tip_dc_ua = $&itdc"
-echo "i_tip_3flo_dbc = $&r3"
-echo "i_tip_5flo_dbc = $&r5"
 echo "alpha_rf_ohm = $&arf"
-echo "tia_phase_vs_inversion_deg = $&tia_ph"
-echo "top_dc_v = $&vtdc"
+echo "up_gain_db = $&gain"
+echo "up_phase_deg = $&ph"
+echo "tia_phase_deg = $&tph"
 echo "gm_f_ms = $&gmf"
-echo "fbgm_phase_vs_inversion_deg = $&fb_ph"
-echo "up_path_gain_13p6guu_arf_gmf = $&l0part"
-echo "i_out_flo_ua = $&aio_ua"
-echo "i_out_dc_ua = $&iodc"
-echo "idd_upmix_ma = $&iu"
-echo "idd_tia_ma = $&it"
-echo "idd_fbgm_ma = $&ifb"
+foreach k 3 5 7
+  let ck = cos({$k}*w0*time)
+  let sk = sin({$k}*w0*time)
+  let pk = 2*(nm1*mean(m*itp*ck) - j(nm1*mean(m*itp*sk)))
+  let rk = 20*log10(mag(pk)/mag(pit))
+  echo "i_tip_{$k}flo_dbc = $&rk"
+end
+let x = nm1*mean(m*itp)*1e6
+echo "i_tip_dc_ua = $&x"
+let x = nm1*mean(m*vtp)
+echo "top_dc_v = $&x"
+let x = (nm1*mean(m*vtp) - $tearly)*1e3
+echo "top_drift_mv = $&x"
+let x = -nm1*mean(m*i(vsu))*1e3
+echo "idd_upmix_ma = $&x"
+let x = -nm1*mean(m*i(vst))*1e3
+echo "idd_tia_ma = $&x"
+let x = -nm1*mean(m*i(vsf))*1e3
+echo "idd_fbgm_ma = $&x"
 .endc
 .end

@@ -3,11 +3,12 @@
 * with Tian probes instead): rfp/rfn to inp/inn (amp_a's loop), fbop/fbon to outp/outn (fbgm's
 * outputs: the canceler's common-mode loop), fbp/fbn to top/ton (the tia's loop), cmb[k] to cma[k]
 * (bb pair k's CMFB loop). The clock lines come from the clock generator (rodeo_top) or, in the
-* stab bench, from kit buffers frozen in one slot.
+* stab bench, from kit buffers frozen in one slot; fs from the fast-settle timer (rodeo_top), mode
+* from the pin.
 .subckt rodeo_core inp inn outp outn rfp rfn fbop fbon top ton fbp fbn cma0 cma1 cma2 cma3 cmb0 cmb1
 + cmb2 cmb3 en ckp ckn rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 up0 up1 up2
-+ up3 up4 up5 up6 up7 un0 un1 un2 un3 un4 un5 un6 un7 vdd vss
-xa inp inn outp outn rfp rfn vdd vss amp_a
++ up3 up4 up5 up6 up7 un0 un1 un2 un3 un4 un5 un6 un7 fs mode vdd vss
+xa inp inn outp outn rfp rfn iba fs vdd vss amp_a
 xd outp outn iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 ckp ckn rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7
 + rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 ibdc vx vdd vss dcore
 xbb iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 en vcmref cma0
@@ -15,8 +16,8 @@ xbb iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 bb0 bb1 bb2 bb3 bb4 bb5 bb6 
 xbias vdd vss ibup ibtia ibdc ibbb iba ibf vx bias
 xu bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 tip tin ckp ckn up0 up1 up2 up3 up4 up5 up6 up7 un0 un1 un2 un3
 + un4 un5 un6 un7 ibup vcmref vdd vss upmix
-xt tip tin top ton fbp fbn ibtia vdd vss tia
-xf top ton fbop fbon vdd vss fbgm
+xt tip tin top ton fbp fbn ibtia mode fs vdd vss tia
+xf top ton fbop fbon ibf fs vdd vss fbgm
 * estimated wire loads of the phase lines between the clock generator and the two mixers (~150 um
 * of Metal2 each, ~0.1 fF/um); the blocks carry their own inner wires
 xcw_rp0 rp0 vss cparasitic c=15f

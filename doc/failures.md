@@ -118,3 +118,42 @@ block's list.
 6. Up lines 0.42 ns late at ss_cold with a rotation (an adder before the decoder). Fix: the up
    phase in its own flops.
 7. Failed meas calls voided the margin runs. Fix: each measurement checked before use.
+8. retime_margin 95.8 ps at ss_hot (rn/un on only 95.8 ps before their ckn half; 485 ps after it),
+   since the half-slot latches took their reset. Cause: the latches' gate came through a delay
+   cell (dlygate4sd1), which only moved the ckn-half lines later. Fix: a buf_1 there (the latch
+   then also closes earlier, away from the flops' change): 171.6 / 139.3 / 147.7 / 108.5 ps at
+   tt / ss_hot / ss_cold / ff_cold (clk_margin, schematic, 2026-12-20).
+
+## Corners issue (lead)
+
+1. **The first circuit's notch read while it still settled.** Symptom: with the notch post's
+   stationarity check (DR13), the first circuit's own tt run (windows moved after the fast-settle
+   pulse, 2026-12-20) was refused: its residual at fLO still crept 0.9 dB across the on window
+   (-49.5 to -48.7 dBV per LO period from 272 to 336 ns), and under mismatch the leak window's mean
+   drifted 0.14-0.77 of the residual's size into the bin. Cause: slow nodes (DR13). Fix: this
+   issue's circuit; the post now refuses such windows.
+2. **ss_cold operating point lost in the whole circuit.** Symptom: the notch deck's operating
+   point at ss_cold failed (gmin and source stepping, then "timestep too small" in the transient
+   fallback) with the blocks half-way through this issue's redesign (integration run, 00:25).
+   Cause and fix: see the integration notes below.
+
+## Bias, amp_a, fbgm (corners issue; first cut by a helper)
+
+1. Bias supply sensitivity: with an NMOS delta-VGS pair the current moved 8 % from 1.08 to 1.32 V
+   (DIBL in the pair and its mirror). Fix: a PMOS pair with cascodes.
+2. Current subtraction with an rhigh branch left only 20-45 mV across the rhigh, so its current
+   hardly followed the resistor corner: +-19 % over corners. Fix: I = dVGS / (R2 - R1), rhigh's
+   +-25 % spread against rppd's +-10 % in the difference, rsil for the temperature slope.
+3. Bias dead at ss_cold and x_ss_cold_bcs (bias_start printed started = 0): the cascode bias vcn
+   had its own zero-current state. Fix: a second start-up device (MST4) lifting vcn.
+4. fbgm dead (0.08 uA): its replica diode was not tied to the ibf port (fbgm_lin's operating
+   point). Fix: wired.
+5. A VSD-matching resistor in fbgm's PMOS replica pulled ibf to 0.21 V at ss_cold, below the
+   bias sink's compliance. Fix: removed.
+6. fbgm at ss_cold with a narrower PMOS: near triode at vout 0.62 V and 1.08 V, Cout 1.6 pF and
+   +14 deg. Fix: PMOS 600 um and 34 ohm degeneration.
+7. fbgm's 1 dB point 2.3-4.5 mA at the slow corners with 3.6 mA a side and 50-60 ohm
+   degeneration: headroom at 1.08 V. Fix: 4.5 mA a side, less degeneration, a capacitive divider
+   at the gates to set gm_f.
+8. A Tian current probe left on in later analyses of the amp_a bench read a false 51 dB gain.
+   Fix: the probe is switched off before them.
