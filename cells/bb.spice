@@ -1,12 +1,12 @@
 * bb: baseband of rodeo-null's down path: 8 common-gate inputs on a gm reference, 1/8 PMOS mirrors
 * into RC low-pass pairs, common-mode current cancellation and CMFB on each pair, en switches
 .subckt bb iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 en
-+ vcmref cma0 cma1 cma2 cma3 cmb0 cmb1 cmb2 cmb3 ibbb vx vdd vss zb=2.0k
-* Z_b = M (RH || ro), M = 1/8, ro ~ 55 kohm; fb = 1/(2 pi 2 (RH || ro) (CF + CG/2)) = 0.39 MHz at tt
++ vcmref cma0 cma1 cma2 cma3 cmb0 cmb1 cmb2 cmb3 ibbb vx vdd vss zb=2.2k
+* Z_b = M (RH || ro), M = 1/8, ro ~ 55 kohm; fb = 1/(2 pi 2 (RH || ro) (CF + CG/2)) = 0.78 MHz at tt
 .param rh = {1/(1/(8.15*zb) - 18e-6)}
 .param lrh = {(rh - 140)/260*0.506e-6}
-.param ceff = {2.46e-8/zb}
-.param cf = {ceff - 6.25e-12}
+.param ceff = {1.23e-8/zb}
+.param cf = {ceff - 3.125e-12}
 .param wcf = {sqrt(cf/1.5e-3)}
 * ---- gm reference: I = Vt ln(K)/RS (weak inversion, K = 4), the CGs' Zin ~ Vt/I ----
 xmp1 pg pg vdd vdd sg13_lv_pmos w=60u l=1u ng=12            ; ~ 21 uA tt, 0.36 uA/um
@@ -121,8 +121,8 @@ xcw_bb7 bb7 vss cparasitic c=30f
 xrha0 bb0 cms0 vss rppd w=0.5u l={lrh} b=0                ; RH
 xrhb0 bb4 cms0 vss rppd w=0.5u l={lrh} b=0
 xcf0 bb0 bb4 cap_cmim w={wcf} l={wcf}                    ; CF
-xcga0 vss bb0 vss vss sg13_lv_nmos w=100u l=10u ng=10      ; CG ~ 12.5 pF, gate oxide: fb holds over corners
-xcgb0 vss bb4 vss vss sg13_lv_nmos w=100u l=10u ng=10
+xcga0 vss bb0 vss vss sg13_lv_nmos w=50u l=10u ng=5      ; CG ~ 6.2 pF, gate oxide: fb holds over corners
+xcgb0 vss bb4 vss vss sg13_lv_nmos w=50u l=10u ng=5
 xmnx0 nx0 nx0 vss vss sg13_lv_nmos w=12u l=4u ng=2             ; CM cancellation diode, strong inversion, 48 um2
 xmpf0 nx0 pff vdd vdd sg13_lv_pmos w=18u l=1u ng=6            ; the CMFB's standing current, 1.5 x tail
 xcw_nx0 nx0 vss cparasitic c=20f
@@ -137,8 +137,8 @@ xtp0 bb0 en bb4 vdd sg13_lv_pmos w=80u l=0.13u ng=16
 xrha1 bb1 cms1 vss rppd w=0.5u l={lrh} b=0
 xrhb1 bb5 cms1 vss rppd w=0.5u l={lrh} b=0
 xcf1 bb1 bb5 cap_cmim w={wcf} l={wcf}
-xcga1 vss bb1 vss vss sg13_lv_nmos w=100u l=10u ng=10
-xcgb1 vss bb5 vss vss sg13_lv_nmos w=100u l=10u ng=10
+xcga1 vss bb1 vss vss sg13_lv_nmos w=50u l=10u ng=5
+xcgb1 vss bb5 vss vss sg13_lv_nmos w=50u l=10u ng=5
 xmnx1 nx1 nx1 vss vss sg13_lv_nmos w=12u l=4u ng=2
 xmpf1 nx1 pff vdd vdd sg13_lv_pmos w=18u l=1u ng=6
 xcw_nx1 nx1 vss cparasitic c=20f
@@ -153,8 +153,8 @@ xtp1 bb1 en bb5 vdd sg13_lv_pmos w=80u l=0.13u ng=16
 xrha2 bb2 cms2 vss rppd w=0.5u l={lrh} b=0
 xrhb2 bb6 cms2 vss rppd w=0.5u l={lrh} b=0
 xcf2 bb2 bb6 cap_cmim w={wcf} l={wcf}
-xcga2 vss bb2 vss vss sg13_lv_nmos w=100u l=10u ng=10
-xcgb2 vss bb6 vss vss sg13_lv_nmos w=100u l=10u ng=10
+xcga2 vss bb2 vss vss sg13_lv_nmos w=50u l=10u ng=5
+xcgb2 vss bb6 vss vss sg13_lv_nmos w=50u l=10u ng=5
 xmnx2 nx2 nx2 vss vss sg13_lv_nmos w=12u l=4u ng=2
 xmpf2 nx2 pff vdd vdd sg13_lv_pmos w=18u l=1u ng=6
 xcw_nx2 nx2 vss cparasitic c=20f
@@ -169,8 +169,8 @@ xtp2 bb2 en bb6 vdd sg13_lv_pmos w=80u l=0.13u ng=16
 xrha3 bb3 cms3 vss rppd w=0.5u l={lrh} b=0
 xrhb3 bb7 cms3 vss rppd w=0.5u l={lrh} b=0
 xcf3 bb3 bb7 cap_cmim w={wcf} l={wcf}
-xcga3 vss bb3 vss vss sg13_lv_nmos w=100u l=10u ng=10
-xcgb3 vss bb7 vss vss sg13_lv_nmos w=100u l=10u ng=10
+xcga3 vss bb3 vss vss sg13_lv_nmos w=50u l=10u ng=5
+xcgb3 vss bb7 vss vss sg13_lv_nmos w=50u l=10u ng=5
 xmnx3 nx3 nx3 vss vss sg13_lv_nmos w=12u l=4u ng=2
 xmpf3 nx3 pff vdd vdd sg13_lv_pmos w=18u l=1u ng=6
 xcw_nx3 nx3 vss cparasitic c=20f
