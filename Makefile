@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/rodeo.toml
 
 .PHONY: all setup netlist gmid notch notch3 gain40 stab startup clk_margin test signoff count clean \
-	blocker gain40_400 dr2_cmstep dr3_entoggle mm_range gain40_ss_cold crossed rot3_sweep
+	blocker gain40_400 notch3_400 dr2_cmstep dr3_entoggle mm_range gain40_ss_cold crossed rot3_sweep
 
 all: netlist
 
@@ -36,14 +36,13 @@ notch notch3 gain40 stab startup clk_margin: netlist
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
 # Whole-circuit runs of the design review, recorded in the README (not rows; outside CI).
-blocker gain40_400 dr2_cmstep dr3_entoggle: netlist
+blocker gain40_400 notch3_400 dr2_cmstep dr3_entoggle: netlist
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0 --out build/runs/$@
 gain40_ss_cold: netlist
 	$(SIGNOFF) sim $(CONFIG) gain40 --corner ss_cold --samples 0 --out build/runs/$@
-# one mismatch sample over 2 us (second review, case 4): SEED picks the sample
-SEED ?= 1
+# two mismatch samples over 2 us (second review, case 4); the sign-off runs no fewer than two
 mm_range: netlist
-	$(SIGNOFF) sim $(CONFIG) mm_range --corner tt --samples 1 --seed $(SEED) --out build/runs/mm_range_$(SEED)
+	$(SIGNOFF) sim $(CONFIG) mm_range --corner tt --samples 2 -j 2 --out build/runs/mm_range
 
 # ROT3 from all eight rotations: one notch3 run at tt each (DR14), JOBS at once
 rot3_sweep: netlist

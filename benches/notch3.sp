@@ -4,11 +4,12 @@ notch3: 3fLO-mode notch of the whole canceler at fclk = 500 MHz, canceler on aga
 * board's 1 nF coupling capacitors, a real clock edge through a kit buffer, 250 fF per output.
 * Windows on LO-period boundaries, so that their phasors at 3fLO compare; the clock generator's reset
 * is released at 4 ns and fs (fast settle, DR23) falls 80-130 ns later:
-*   leak [144,176] ns  en = 1, no tone: the tone-free output at 3fLO (offsets, clock leakage)
-*   tone starts at 176 ns (-30 dBm available, 20 mV peak differential EMF, exactly at 3fLO)
-*   on   [272,336] ns  en = 1, 96 ns after the tone starts (closed-loop tau is 10-25 ns)
-*   en -> 0 at 336 ns: each bb pair is shorted, the differential loop opens
-*   off  [352,384] ns  en = 0
+*   leak [208,240] ns  en = 1, no tone: the tone-free output at 3fLO (offsets, clock leakage);
+*                      under mismatch the input's DC settles with ~75 ns after fs falls
+*   tone starts at 240 ns (-30 dBm available, 20 mV peak differential EMF, exactly at 3fLO)
+*   on   [368,432] ns  en = 1, 128 ns after the tone starts (halves 0.27 dB apart at tt, ROT3 = 2)
+*   en -> 0 at 432 ns: each bb pair is shorted, the differential loop opens
+*   off  [448,480] ns  en = 0
 * The on window comes before en = 0 so that the baseband holds the offsets it settled to with the
 * loop running (second design review, case 4). benches/dft.py turns the windows into rej_db,
 * power_mw and the leakage; it refuses a window that is not coherent or not stationary, or a
@@ -23,8 +24,8 @@ notch3: 3fLO-mode notch of the whole canceler at fclk = 500 MHz, canceler on aga
 vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
 * source: EMF split in antiphase, 25 ohm a side, 1 nF board capacitor a side
-vemfp emfp 0 dc 0 sin(0 {atone/2} {3*flo} 176n)
-vemfn emfn 0 dc 0 sin(0 {-atone/2} {3*flo} 176n)
+vemfp emfp 0 dc 0 sin(0 {atone/2} {3*flo} 240n)
+vemfn emfn 0 dc 0 sin(0 {-atone/2} {3*flo} 240n)
 rsp emfp srcp 25
 rsn emfn srcn 25
 cbp srcp inp 1n
@@ -32,21 +33,21 @@ cbn srcn inn 1n
 * master clock: 50 ps source edges, then a kit buffer: real edges at the clk pin
 vclk clks 0 pulse(0 {vdd} {0.5/fclk} 50p 50p {0.5/fclk-50p} {1/fclk})
 xclk clk clks vb 0 sg13g2_buf_4
-* pins: reset released at 4 ns, mode 1 (3fLO), en = 1 until 336 ns
+* pins: reset released at 4 ns, mode 1 (3fLO), en = 1 until 432 ns
 vrst rst_n 0 pwl(0 0 4n 0 4.05n {vdd})
 vmode mode 0 {vdd}
-ven en 0 pwl(0 {vdd} 336n {vdd} 336.05n 0)
+ven en 0 pwl(0 {vdd} 432n {vdd} 432.05n 0)
 * next stage: 250 fF per output
 clp outp 0 250f
 cln outn 0 250f
 xtop inp inn outp outn clk mode en rst_n vdd 0 rodeo_top
 .control
 save v(outp) v(outn) v(emfp) v(emfn) i(vdd) v(clk) v(xtop.rp0)
-tran 20p 384n 0 50p
+tran 20p 480n 0 50p
 wrdata notch3.dat v(outp) v(outn) v(emfp) v(emfn) i(vdd) v(clk) v(xtop.rp0)
 echo "dft: fclk=500e6 k=3"
-echo "dft: window leak 144e-9 176e-9 187.5e6"
-echo "dft: window on 272e-9 336e-9 187.5e6"
-echo "dft: window off 352e-9 384e-9 187.5e6"
+echo "dft: window leak 208e-9 240e-9 187.5e6"
+echo "dft: window on 368e-9 432e-9 187.5e6"
+echo "dft: window off 448e-9 480e-9 187.5e6"
 .endc
 .end
