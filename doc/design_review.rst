@@ -1,43 +1,227 @@
-Second review of the plan: cases that held
-==========================================
+Design review table
+===================
 
-Cases found by reading the plan and the specification (*rodeo-null: specification*, *rodeo-null:
-architecture and budgets*), checked here against the first circuit. Each entry says in a few lines
-what could go wrong, what the project now does about it, and where that is shown. The project's
-review table of the first review (DR1-DR10) is ``docs/review.md``.
+The project's one review table: every finding of *Design review of the plan* (DR1-DR10), of its
+review of the first circuit (DR11-DR18) and of the fixes (DR19-DR23), and the four cases of the
+second review of the plan. Each row gives the failing case, its severity, the fix (or the reason
+for none), the test or run that covers it, and its state after the corners issue. Figures are from
+the schematic (no block is drawn yet); runs are ``signoff sim signoff/rodeo.toml BENCH --corner C``
+of 2026-12-21 on the circuit of the corners issue unless the row says otherwise, and the README
+names each. "CI" means the row runs in ``.ci/run`` at every corner it names.
 
-1. A start-up bench that a dead reference passes
--------------------------------------------------
-A self-biased reference has a second, zero-current state. If the start-up bench measured settling
-against the value at the end of its own run, a reference that never starts would "settle" at once.
-The startup bench now solves the intended operating point first (an ``.op`` at full supply, the
-references conducting) and measures every monitored node against it; a node that ends the run more
-than 5 mV away fails the row with the run's length as its figure (``benches/settle.py``; a
-synthetic dead reference is one of its test cases). The bench found two real zero-current states
-in the first circuit (the tia's reference and bb's replica loop), now given start-up devices.
+Severity: **high** stops the notch or a locked row at some corner; **medium** costs a locked row's
+margin or a figure of the plan; **low** costs time or a record.
 
-2. A model that compresses only A and fbgm
--------------------------------------------
-If the model (third issue) let dcore, bb, upmix and tia stay linear, a clipping up-path would
-leave the blocker uncancelled in the circuit while the model's blocker row passed. Rule for the
-model, not built yet: every block's large-signal curve (dcore, bb, upmix and tia as well as A and
-fbgm) is measured in its block bench at the model's corner and used by the model. The model and
-its rows stand in the pending list.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 22 25 20
 
-3. Nothing checks the re-timing window of the clock generator
---------------------------------------------------------------
-If r+/r- stopped covering their ck+/ck- halves, the slot edges would come from eight separately
-timed phase lines and folding would degrade while the notch depth hardly moved. The clock
-generator's transistor bench (``benches/clk_margin.sp``: the kit-cell netlist with its switch
-loads) is now a row of the project's own configuration at every corner (``retime_margin``, at
-least 100 ps on every line, before and after). Not built yet: constraints of r+/r- against ck+/ck-
-in the flow's SDC and transients on the routed netlist (the flow is a later issue; pending).
-
-4. The notch measured before the baseband offsets settle
----------------------------------------------------------
-Two of the four offset patterns of the bb pairs get no loop correction and settle with the
-open-loop 400 ns; a window taken soon after en = 1 would see them still moving. The notch benches
-now keep en = 1 from the start, take the on window first and only then set en = 0 for the off
-window, so the baseband holds the offsets it settled to with the loop running. Not done yet: the
-upmix input-range budget for the uncorrected offsets under mismatch and the recorded 2 us run
-(pending).
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run
+     - state
+   * - DR1
+     - switch channels at mid-rail; upmix DC with no return; cells float in zero slots
+     - high
+     - upmix switches land on the tia's common-gate input (tip ~0.2 V); each cell's DC in an NMOS
+       sink (DR15); a clamp holds d in zero slots
+     - ``dc_up``, ``dc_down`` (.op, clock frozen in one slot) at four corners
+     - met at the four corners (``dc_up``, ``dc_down``): the smallest overdrive of an on
+       switch is 356 mV in upmix and 286 mV in dcore (both ss_cold), against 250
+   * - DR2
+     - common-mode loop through the canceler with gain ~1.5 L0 and no baseband pole
+     - high
+     - CMFB and common-mode current cancellation on each bb pair
+     - ``stab`` (CI, four corners: pm_cmfb and the canceler's CM loop pm_vcm_deg);
+       ``dr2_cmstep`` (200 uA CM step at vout, tt)
+     - met in AC: pm_cmfb 90.0-92.2 deg, the canceler's common-mode loop 49.2-73.8 deg
+       (``stab``, run C); the transient step (``dr2_cmstep``) settles in 144 ns with 1.76 x
+       overshoot, against 100 ns: open (pending dr2-cmstep)
+   * - DR3
+     - en = 0 by stopping the up phases lets the baseband integrate the tone
+     - high
+     - en shorts each bb pair while every phase runs
+     - ``dr3_entoggle`` (tone-free en toggle, tt); the notch post's on-window halves
+     - open: en = 0 moves vout's DC 4.7 mV against 2 (``dr3_entoggle``; supply 0.2 %, back
+       0.9 mV; pending dr3-entoggle); with the tone the on window's halves agree within 0.31
+       dB at every corner (run B)
+   * - DR4
+     - start-up through 100 nF board capacitors takes 48-84 us
+     - high
+     - 1 nF board capacitors; fs shorts the bias resistors of the couplings that drive vout (DR23)
+     - ``startup`` (CI, four corners: 200 ns ramp, every node against its solved operating point)
+     - met: 1304 / 1881 / 1597 / 1028 ns at tt / ss_hot / ss_cold / ff_cold (limit 2000)
+   * - DR5
+     - the token ring loses or doubles its token on a mode or rst_n edge
+     - high
+     - 3-bit slot counter, registered decoder, two-flop synchronisers
+     - ``tests/clkgen/run.sh dr5`` in ``make test`` (CI): mode and rst_n edges over one period in
+       10 ps steps at 500 and 400 MHz, gate level
+     - met: 0 failing points of 1 800 (gate level, zero delay; not swept on transistors)
+   * - DR6
+     - loop phase, L0 and L0 fb unbounded over corners: peaking and the +-40 MHz gain
+     - high
+     - gm-holding units (DR22); L0 and phase per corner recorded
+     - notch runs at four corners (loop gain and phase at fLO); ``gain40`` (CI, tt);
+       ``gain40_ss_cold``; ``gain40_400``
+     - open: the whole loop's phase at fLO is -24 to -54 deg against the plan's 15, and L at tt
+       (35.5 dB) exceeds the plan's 40 (README, loop table); model peaking not built (third issue)
+   * - DR7
+     - a re-timing lag window proportional to the period cannot hold over corners
+     - high
+     - absolute margins of >= 100 ps at the switch pins
+     - ``clk_margin`` (CI, four corners; own row retime_margin)
+     - met: 171.6 / 139.3 / 147.7 / 108.5 ps (tt / ss_hot / ss_cold / ff_cold)
+   * - DR8
+     - device count and run time over budget
+     - low
+     - lean clock generator; whole-circuit decks with trapezoidal integration, reltol 1e-3, KLU
+     - ``make count``; each whole-circuit run prints run_minutes
+     - open: 1 431 MOS against 1 400; a notch run takes 15-21 min with the machine full
+       (pending cost-runtime)
+   * - DR9
+     - Gm-cell DC into iout steps per slot: CGs cut off or their Zin swings
+     - high
+     - dcore's gm servo cancels the DC at the cell (replica output held at vx)
+     - ``dcore_bb`` (four corners): per-iout DC and ripple, CG current, CG Zin at both ripple
+       extremes
+     - met: CG Zin at most 97 ohm at the ripple extremes and every CG above 325 uA at the
+       four corners (run F: 68-97 ohm)
+   * - DR10
+     - the dcore stack at ss_cold has no margin
+     - medium
+     - CG mirror budgeted with its ss_cold VSG; every stacked device >= 50 mV above VDSsat
+     - ``dc_down`` at four corners
+     - missed: dcore's gm-servo replica xrnp at 43 / -19 / 30 mV (tt / ss_hot / ss_cold) and its
+       sink xmne at -2 mV at ss_hot; at ss_hot also bb's CG sinks (27 mV) (``dc_down``, four
+       corners); listed in pending (dr10-stack)
+   * - DR11
+     - self-biased inverters lose their current at ss_cold: loop 14.3 dB, notch 12.5 dB
+     - high
+     - amp_a, the tia's amplifier and fbgm at reference-set currents (bias holds +6.0 / -3.8 %)
+     - block table (README): ``bias_start``, ``amp_a``, ``tia_stab``, ``fbgm_lin`` at four
+       corners; notch at four corners (CI)
+     - met: currents within +-25 % of tt (README, block table); notch_flo 27.8-35.6 dB at the
+       four corners (run B)
+   * - DR12
+     - the constant-gm reference gives 0.6x its current at ss_cold; benches fed ideal sources
+     - high
+     - bias holds currents; bb's CGs hold gm (PTAT / RS); every block bench fed from bias
+     - ``bias_start``, ``dcore_bb`` at four corners
+     - met: CG Zin <= 97 ohm at every locked corner; G_dn Z_b within -6.3 % (run F)
+   * - DR13
+     - slow nodes leave a start-up tail in the windows; mismatch leak is no residual
+     - high
+     - fs shorts the couplings that drive vout for ~100 ns after the clock starts; dcore's couplings
+       ~3 MHz; the notch post refuses a window that is not stationary; windows after the tails
+     - ``tests/test_dft.py`` (decaying offset, falling tone, drifting leak, unsettled off: all
+       refused); notch and notch_flo_mm (CI)
+     - met: every notch window stationary at the four corners and CI's three samples (run B:
+       on-window halves within 0.31 dB, the leak's drift at most 0.061 of its figure)
+   * - DR14
+     - 3fLO: loop gain through 3fLO 2.2, 5fLO spur 6.5 dB above the residual
+     - high
+     - tia x2 with its own loop fast (RF CF set, ~700-800 MHz closed loop), a mode-1 5fLO cut;
+       ROT3 chosen from all eight
+     - ``make rot3_sweep`` (eight notch3 runs, tt); notch3 (CI) prints the 5fLO spur
+     - notch_3flo 16.9 dB with ROT3 = 2 (best of eight; run B), 16.7 dB at 400 MHz; total loop
+       gain at 3fLO 15.6 dB (6.0) against the plan's 15 (23.5 dB): open (pending loop3-gain);
+       5fLO spur -33.9 dBV, 2.6 dB above the residual
+   * - DR15
+     - upmix unit g_uu halved by each cell's 655 ohm DC return
+     - medium
+     - the cell's DC in a high-impedance NMOS sink at x, a cascode into the switch node
+     - ``up_path`` at four corners
+     - met: g_uu 0.416 / 0.290 / 0.390 / 0.519 mS (tt / ss_hot / ss_cold / ff_cold, run F);
+       not held over corners (DR22)
+   * - DR16
+     - a bb pair's DC error shows at vout as an fLO leak
+     - medium
+     - 1/8 mirrors at L = 1 um, cancellation devices 12u/4u
+     - notch_flo_mm (CI: leak_dbv and floor_margin_db); ``dcore_bb`` with CI's samples; ``mm_range``
+     - open: the leak is -48.7 to -51.3 dBV, 4.9-5.4 dB above the residual, against 15 dB
+       below (pending leak-mm; it is I_e / G_dn whatever L is); per-pair DC error
+       (``dcore_bb``, CI's samples): pairs 0-3 referred to iout: sample 1 -6.3 / -2.5 / +5.9
+       / +2.2 uA, sample 2 +1.1 / -3.3 / +5.1 / +3.2 uA, sample 3 +0.2 / -1.6 / +11.6 / +9.5
+       uA (up to 25 mV across a pair); G_dn 3.37 / 3.04 / 3.08 mS
+   * - DR17
+     - wire loads of dcore's x and a/b nets in a common-centroid array
+     - medium
+     - none here: the layout is the next issue
+     - extracted dcore in the whole-circuit benches; clk_margin with extracted loads
+     - not built (pending dcore-layout)
+   * - DR18
+     - a -15 dBm blocker costs the small tone 2.4 dB; upmix compresses
+     - high
+     - upmix with source followers, degenerated PMOS cells and x-sinks; tia x2 (more gain after
+       upmix); more loop gain
+     - ``blocker`` (tt)
+     - open: the small tone loses 1.26 dB at tt (first circuit 2.4; limit 1), depth 27.6 dB
+       at that level; three attempts in *Design failures met* (pending blocker-tt)
+   * - DR19
+     - split AC-coupled gates on amp_a leave inp's DC to RF (1.2 us)
+     - high
+     - NMOS gate on inp; only the PMOS gate AC-coupled; fs shorts its resistor and RF
+     - ``rf_start``, ``startup``; ``gain40_400`` (10 MHz point, 400 MHz clock)
+     - met: startup (1028-1881 ns at the four corners); gain at 10 MHz with a 400 MHz clock
+       17.5 dB, at 90 MHz 17.3 (``gain40_400``)
+   * - DR20
+     - a slot rotation acts with the opposite sign on the image sideband
+     - high
+     - fLO mode uses ROT1 = 0 (no rotation); both sidebands in model/htm.py
+     - ``tests/test_htm.py`` (45 deg lifts 5.3 dB, -45 deg dips 3.4 dB, flat -0.23 dB); RF path lag
+       from the block table
+     - met in the model's tests; the RF path's own lag at fLO is -4.6 to -13.6 deg (run F;
+       README, block table), within 15; fLO mode keeps ROT1 = 0
+   * - DR21
+     - "tia closed loop >= 2 x 3fLO" counted RF CF
+     - medium
+     - the tia amplifier's own loop fast; RF CF >= 4 x 3fLO; mode-1 cut switched in
+     - ``tia_stab`` at four corners
+     - met: closed-loop -3 dB 693-791 MHz; transimpedance phase at 3fLO -17 to -21.3 deg in mode
+       0; the mode-1 section's transfer at 3fLO -100 to -126 deg (a spread of +-13 deg)
+   * - DR22
+     - holding current lets gm rise at the cold corners: L0 40-50
+     - high
+     - dcore's gm servo against rppd; bb's CGs hold gm
+     - ``dcore_bb``, ``up_path`` at four corners; notch loop gain at four corners
+     - partly: G_dn Z_b within -6.3 % (run F); upmix's g_uu not held (-30 / +25 %): the loop
+       gain spreads
+       from 27.5 dB (ss_cold) to 35.5 dB (tt) (pending upmix-gm)
+   * - DR23
+     - couplings of a few MHz on gates that drive vout add noise
+     - medium
+     - 0.15 MHz corners with rhigh, shorted by fs (fsgen: 81-128 ns pulse from the synchronised
+       reset)
+     - ``fsgen`` at nine corners; ``startup``
+     - met; NF not estimated (no .noise run yet)
+   * - case 1
+     - a start-up bench that a dead reference passes
+     - high
+     - startup measures every node against a separately solved operating point
+     - ``tests/test_settle.py`` (a dead reference is refused); ``startup`` (CI)
+     - met
+   * - case 2
+     - a model that compresses only A and fbgm
+     - high
+     - every block's large-signal curve into the model
+     - the model (third issue)
+     - not built (pending model)
+   * - case 3
+     - nothing checks the clock generator's re-timing window
+     - high
+     - clk_margin as a row (retime_margin); flow constraints later
+     - ``clk_margin`` (CI)
+     - met on the schematic; flow constraints not built (pending flow_setup)
+   * - case 4
+     - the notch measured before the baseband offsets settle
+     - high
+     - en = 1 from the start, on window before en = 0; the uncorrected offsets against upmix's
+       input range over 2 us
+     - notch benches; ``mm_range`` (two samples, 2 us)
+     - en = 1 from the start and the on window before en = 0 in every notch bench; over 2 us
+       (``mm_range``, CI's samples 1-2) the uncorrected pair offsets settle to 3.5 / 12.0 mV (11.3 /
+       18.0 mV at 250 ns), inside the pairs' 10 % range of +-70 to +-90 mV (``up_lin``); the
+       blocker's swing on top of them is DR18 (pending blocker-tt)

@@ -7,8 +7,9 @@ the band around k·fLO down to baseband, low-passes it, brings it back up and su
 output as a current, so a blocker at fLO = fclk/8 (mode 0) or 3fLO (mode 1) is cancelled while the
 rest of the band passes. Both mixers are re-timed AFS harmonic-rejection mixers with 5:7:5 weights,
 and an 8-phase clock generator in SystemVerilog on sg13g2_stdcell sets the mode by the order of its
-phases; fclk runs from 400 to 500 MHz. Everything here is a first cut: schematics (no block is drawn
-yet), the clock generator as its synthesised netlist of kit cells, all simulated as transistors.
+phases; fclk runs from 400 to 500 MHz. This is the second cut, on the schematic: every block as
+hand-written transistor schematics (no block is drawn yet), the clock generator as its synthesised
+netlist of kit cells, all simulated as transistors.
 
 ```
  EMF ─25Ω─┐                          outp/outn (IP output, 250 fF a side next stage)
@@ -22,7 +23,8 @@ yet), the clock generator as its synthesised netlist of kit cells, all simulated
                           │ inv ×2  │  │ RF‖CF│  │ re-timed AFS-HRM│           │ CMFB, en     │
                           └─────────┘  └──────┘  └──────────▲──────┘           └──────────────┘
   clk ─► clkgen (SystemVerilog → sg13g2_stdcell, as transistors) ─ ckp ckn up un ┘
-  mode, rst_n ─┘            en ─► bb (shorts each pair: canceler off)      bias: references
+  mode, rst_n ─┘  rs_n ─► fsgen ─ fs (fast settle)   en ─► bb (shorts each pair: canceler off)
+                  bias: references for every block
 ```
 
 ## Two commands
@@ -44,88 +46,169 @@ Python 3 with pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
 
 Every locked row of *rodeo-null: specification* (the lock, `signoff/rodeo.limits.toml`), with the
 figure, where it comes from and the run that made it. "Schematic" = transistor schematics of every
-block, the clock generator as kit cells; nothing is extracted yet (the drawn core is the second
-issue), so rows that ask for the extracted core are held to the schematic and stay pending for
-that reason. The CI run (`.ci/run`) prints the same figures at every corner.
+block, the clock generator as kit cells; nothing is extracted yet (the drawn core is the next
+issue), so the rows that ask for the extracted core are held to the schematic here and the
+extracted core stays on the pending list (dcore-layout). CI (`.ci/run`) prints the same rows.
 
 | row | limit | figure | from | state |
 |---|---|---|---|---|
-| notch_flo: fLO notch, every corner | >= 18 dB | tt 32.0, ss_hot 14.2, ss_cold 12.5, ff_cold 37.7 dB | schematic, run A | pending: corners; the extracted core is not drawn |
-| notch_flo_typ: fLO notch at tt | >= 18 dB | 32.0 dB | schematic, run A | met on the schematic (the extracted core is not drawn) |
-| notch_flo_mm: fLO notch, 3 mismatch samples | >= 18 dB | 16.1, 10.1, 30.6 dB | schematic, run A | pending: leakage at fLO under mismatch |
-| notch_3flo: 3fLO notch at tt | >= 10 dB | 14.1 dB | schematic, run A | met on the schematic |
-| notch_3flo_stretch | >= 15 dB (stretch) | 14.1 dB | schematic, run A | missed (gates nothing) |
-| power at tt | <= 72 mW | 41.6 mW (ff_cold 69.4) | schematic, run A | met |
-| gain_40m_typ: gain at fLO +- 40 MHz, tt | >= 10 dB | 17.6 dB (17.9 at +40 MHz) | schematic, run A | met |
-| pm_amp_a | >= 45 deg | tt 84.3, ss_hot 65.8, ss_cold 48.0, ff_cold 96.1 | schematic, run A | met |
-| pm_tia | >= 45 deg | tt 107.2, ss_hot 104.5, ss_cold 92.8, ff_cold 108.2 | schematic, run A | met |
-| pm_cmfb | >= 45 deg | tt 91.8, ss_hot 93.7, ss_cold 92.7, ff_cold 90.7 | schematic, run A | met |
-| startup | <= 2000 ns | tt 2400, ss_hot 3000, ss_cold 3000, ff_cold 2314 ns | schematic, run A | pending (3000 = not within 5 mV at the end of the 3 us run) |
+| notch_flo: fLO notch, every corner | >= 18 dB | tt 35.6, ss_hot 31.1, ss_cold 27.8, ff_cold 32.3 dB | schematic, run B | met on the schematic (3 dB kept for extraction: >= 21) |
+| notch_flo_typ: fLO notch at tt | >= 18 dB | 35.6 dB | schematic, run B | met on the schematic |
+| notch_flo_mm: fLO notch, CI's 3 mismatch samples | >= 18 dB | 33.4, 36.1, 38.6 dB | schematic, run B | met on the schematic; the leak is listed (leak-mm) |
+| notch_3flo: 3fLO notch at tt | >= 10 dB | 16.9 dB (ROT3 = 2) | schematic, run B | met on the schematic |
+| notch_3flo_stretch | >= 15 dB (stretch) | 16.9 dB | schematic, run B | met on the schematic |
+| power at tt | <= 72 mW | 46.9 mW (ss_hot 39.5, ss_cold 36.5, ff_cold 55.5) | schematic, run B | met |
+| gain_40m_typ: gain at fLO +- 40 MHz, tt | >= 10 dB | 16.9 dB (fLO - 40 MHz; + 40 MHz 17.4) | schematic, run C | met |
+| pm_amp_a | >= 45 deg | tt 105.3, ss_hot 100.8, ss_cold 98.6, ff_cold 107.7 | schematic, run C | met |
+| pm_tia | >= 45 deg | tt 79.8, ss_hot 79.4, ss_cold 79.4, ff_cold 59.3 | schematic, run C | met |
+| pm_cmfb | >= 45 deg | tt 90.9, ss_hot 90.6, ss_cold 90.0, ff_cold 92.2 | schematic, run C | met |
+| startup | <= 2000 ns | tt 1304, ss_hot 1881, ss_cold 1597, ff_cold 1028 ns | schematic, run D | met |
 | gain_40m, peaking, blocker_loss, loop_pm, folding | model rows | - | model | pending: the model is not built (third issue) |
 | folding_stretch, model_notch_typ; goal model_agreement_db | stretch, goal | - | model | not built (third issue) |
 | clkgen_bench: failed checks | 0 | 0 | Icarus, RTL and gate level | met |
 | clkgen_reset: unknown outputs after reset | 0 | 0 | Icarus, RTL and gate level | met |
 | flow_drc, flow_setup, flow_hold | 0, >= 0, >= 0 | - | OpenROAD flow | pending: not built |
-| retime_margin (project's own row, DR7) | >= 100 ps | tt 171.6, ss_hot 95.8, ss_cold 108.5, ff_cold 108.4 ps | schematic, run A | pending at ss_hot |
+| retime_margin (project's own row, DR7) | >= 100 ps | tt 171.6, ss_hot 139.3, ss_cold 147.7, ff_cold 108.5 ps | schematic, run E | met |
 
-Run A: `signoff run signoff/rodeo.toml` on 2026-12-20, whole (SIGNOFF FAIL before the pending list
-was written; every failure is now on `signoff/pending`), clock generator at ROT1 = 0, ROT3 = 2.
-Faults: the model's swapped k and N and the clock generator's wrong mode-1 step are both caught.
+Runs (all `signoff sim signoff/rodeo.toml ... --schematic` on 2026-12-21, this circuit, with other
+runs sharing the machine): **B** `notch notch3 -j 8` (the four corners, CI's three samples and
+notch3 at tt); **C** `stab --corner tt,ss_hot,ss_cold,ff_cold` and `gain40 --corner tt`; **D**
+`startup --corner tt,ss_hot,ss_cold,ff_cold`; **E** `clk_margin` at the four corners (the clock
+generator of this circuit, 2026-12-20). Faults: the model's swapped k and N and the clock
+generator's wrong mode-1 step are both caught (CI).
+The clean-clone `.ci/run` of this circuit (commit 962ef45, 2026-12-21, empty HOME) printed the
+same figures at every row and corner: SIGNOFF OPEN (13 of 21 spec rows passed, every other on
+`signoff/pending`), 40 min, exit 0.
 
-## Loop measurements (tt, schematic)
+## Whole loop per corner (schematic, run B)
 
-From the notch benches (run A): the complex loop gain at k*fLO as the whole circuit closes it,
-L = off / (on - leak) - 1 (images included; 0 deg is negative feedback), printed by
-`benches/dft.py`.
+From the notch benches: the complex loop gain at fLO as the whole circuit closes it, L = off /
+(on - leak) - 1 (images included; 0 deg is negative feedback), the canceler-off gain from the
+source's EMF to the output at fLO (off window), and the closed-loop time constant (per-LO-period
+fit of the residual after the tone starts). The issue asks L >= 26 dB at every corner.
 
-| corner | fLO mode (ROT1 = 0) | 3fLO mode (ROT3 = 2) |
+| corner | L at fLO | canceler-off gain at fLO | tau | notch | power |
+|---|---|---|---|---|---|
+| tt | 35.5 dB at -53.5 deg | 14.6 dB | 17 ns | 35.6 dB | 46.9 mW |
+| ss_hot | 30.9 dB at -24.4 deg | 14.3 dB | 17 ns | 31.1 dB | 39.5 mW |
+| ss_cold | 27.5 dB at -23.7 deg | 15.2 dB | 25 ns | 27.8 dB | 36.5 mW |
+| ff_cold | 32.2 dB at -47.5 deg | 14.8 dB | 17 ns | 32.3 dB | 55.5 mW |
+
+3fLO mode (tt, run B): L = 15.6 dB at +13.2 deg with ROT3 = 2, 16.9 dB notch, 5fLO spur -33.9 dBV
+(2.6 dB above the 3fLO residual). ROT3 from all eight (`make rot3_sweep`, tt, Z_b 2.0 kohm, the
+same windows but 64 ns earlier): 0: -11.1 dB, 1: refused (not stationary), 2: 16.7, 3: -13.8, 4:
+14.0, 5: refused, 6: -10.4, 7: 14.7 dB; ROT3 = 2 stays. The loop's phase at fLO, -24 to -54 deg,
+is beyond the plan's 15 deg (pending loop-phase); the RF path's own lag, from the block table, is
+-4.6 to -13.6 deg (0.2-0.6 ns; block table), within the issue's 15 deg.
+
+Under mismatch (run B, tt, CI's samples 1-3): notch 33.4 / 36.1 / 38.6 dB, the tone-free leak at fLO
+-48.7 / -51.3 / -51.3 dBV, 5.0 / 4.9 / 5.4 dB above the residual (the issue asks 15 dB below:
+pending leak-mm). Per-pair bb DC error (`dcore_bb --samples 3`, tt, CI's samples), pairs 0-3
+referred to iout: sample 1 -6.3 / -2.5 / +5.9 / +2.2 uA, sample 2 +1.1 / -3.3 / +5.1 / +3.2 uA,
+sample 3 +0.2 / -1.6 / +11.6 / +9.5 uA (up to 25 mV across a pair); G_dn 3.37 / 3.04 / 3.08 mS.
+
+## Design-review runs (outside CI, schematic, this circuit)
+
+| run | what | figure |
 |---|---|---|
-| tt | 31.8 dB at -25.2 deg | 14.5 dB at +109 deg |
-| ss_hot | 13.9 dB at -85 deg | not run |
-| ss_cold | 14.3 dB at -172 deg | not run |
-| ff_cold | 37.6 dB at -36.6 deg | not run |
+| `make blocker` (tt) | -15 dBm blocker at fLO, small tones at fLO -+ 37.5 MHz | loss 0.80 / 1.26 dB (25 / 100 MHz) against 1 dB: missed (pending blocker-tt); notch depth at that level 27.6 dB |
+| `make gain40_ss_cold` | gain at fLO -+ 40 MHz, ss_cold | 16.2 dB at fLO - 40 MHz, 16.6 at + 40 MHz (the lower: 16.2) |
+| `make gain40_400` (tt) | gain at 10 and 90 MHz, 400 MHz clock | 17.3 dB at 90 MHz, 17.5 dB at 10 MHz (the lower: 17.3) |
+| `make notch3_400` (tt) | 3fLO notch, 400 MHz clock | 16.7 dB (ROT3 = 2; 5fLO spur 3.9 dB above the residual), against 10 + 3 dB of margin: met; at 500 MHz 16.9 dB (run B) |
+| `make dr2_cmstep` (tt) | 200 uA common-mode step at vout (DR2: settled in 100 ns) | step 3.9 mV, settles in 144 ns with 1.76 x overshoot: missed (pending dr2-cmstep) |
+| `make dr3_entoggle` (tt) | tone-free en toggle (DR3: DC < 2 mV, supply < 1 %) | en = 0 moves vout's DC 4.7 mV (back 0.9 mV), supply 0.2 %: missed (pending dr3-entoggle) |
+| `make mm_range` (tt, CI's samples 1-2, 2 us) | bb pair offsets the loop does not correct (second review, case 4) | largest pair offset 11.3-18.0 mV at 250 ns and 3.5-12.0 mV at 2 us over the two samples, inside the pairs' 10 % range of +-70 to +-90 mV (up_lin); pairs' common-mode spread 3.5-8.5 mV; leak at 2 us -51.3 to -48.6 dBV |
+| `make rot3_sweep` (tt) | ROT3 from all eight | above |
 
-Rotation (tt, `signoff sim` runs of 2026-12-20): ROT1 = 7 turns the fLO loop to +32.8 deg (29.4 dB
-notch), so ROT1 = 0 stays. In 3fLO mode three runs (ROT3 = 0, 2, 5: 0.1, 14.5 and 12.6 dB) fit
-1/L = e^(j 135 deg n)/L0 + r with L0 = 2.2 at -85 deg and r = 0.55 at -161 deg: the loop gain
-through 3fLO itself is far below the plan's 15, and the notch rests on the 5fLO image; the best
-rotation, ROT3 = 2, is built in.
+## Block table (schematic, run F)
 
-Block figures (block benches at tt, schematic): dcore's unit g_u 1.37 mS, G_dn 4.66 mS a path
-(`dcore_bb`); bb's Z_b 1016 ohm, fb 0.39 MHz (`dcore_bb`, after its common-mode cancellation);
-upmix's unit g_uu 0.455 mS, vcmref 0.726 V (`up_path`); tia alpha*RF 451 ohm at fLO, 329 ohm at
-3fLO, -3 dB at 188 MHz (`up_path`, `tia_stab`); fbgm gm_f 16.6 mS in the loop, 20.1 mS on its own,
-1 dB point +5.4/-6.1 mA at tt and +2.4/-2.8 mA at ss_cold (`fbgm_lin`). Loop delay: not measured
-apart.
+Each block's bench fed from the bias block, at the four locked corners (tt / ss_hot / ss_cold /
+ff_cold). Run **F**: `signoff sim signoff/rodeo.toml bias_start amp_a fbgm_lin rfpath tia_stab
+up_path up_path3 dcore_bb up_lin --corner tt,ss_hot,ss_cold,ff_cold --schematic` (2026-12-21).
+Currents stay within +-25 % of tt except where the row says so.
+
+| block (bench) | figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| bias (bias_start) | ibup / iba (uA); settle after the ramp (ns) | 39.6 / 19.7; 360 | 38.1 / 19.0; 429 | 41.9 / 20.9; 400 | 39.0 / 19.4; 344 |
+| amp_a (amp_a) | current (mA) | 8.0 | 7.0 | 7.0 | 8.8 |
+| | loaded gain at fLO (dB at deg) | 16.4 at 176.4 | 15.9 at 176.0 | 17.0 at 176.2 | 16.8 at 176.6 |
+| | loaded gain at 3fLO (dB at deg) | 16.3 at 169.2 | 15.7 at 168.2 | 16.9 at 168.9 | 16.7 at 170.1 |
+| | Zin; Z_vout at fLO (ohm; ohm at deg) | 126; 68 at -3.0 | 147; 79 at -3.4 | 129; 72 at -3.2 | 109; 60 at -2.6 |
+| fbgm (fbgm_lin) | current (mA, both sides) | 8.7 | 8.1 | 8.4 | 8.8 |
+| | gm_f at fLO / 3fLO (mS at deg) | 19.7 at -0.2 / -1.0 | 17.8 at -0.3 / -1.1 | 19.2 at -0.3 / -1.0 | 21.4 at -0.2 / -0.9 |
+| | 1 dB point source / sink (mA) | 7.4 / 6.0 | 6.0 / 5.5 | 5.4 / 6.9 | 7.9 / 6.3 |
+| vout node (rfpath) | gm_f Z_vout at fLO; at 3fLO (at deg) | 1.345 at -2.9; 1.325 at -10.8 | 1.396 at -3.3; 1.372 at -11.9 | 1.386 at -3.0; 1.364 at -11.2 | 1.288 at -2.5; 1.272 at -9.9 |
+| tia (tia_stab, up_path) | current (mA) | 5.2 | 4.9 | 4.4 (-15 %) | 5.5 |
+| | transimpedance at fLO; at 3fLO (ohm at deg) | 781 at -7.3; 756 at -19.1 | 852 at -7.8; 830 at -21.3 | 850 at -7.9; 822 at -20.8 | 709 at -6.9; 680 at -17.3 |
+| | closed-loop -3 dB (MHz); pm (deg) | 752; 78.8 | 702; 78.7 | 693; 78.0 | 791; 78.6 |
+| upmix (up_path, up_path3) | current (mA) | 6.0 | 5.4 | 5.7 | 6.5 |
+| | g_uu, fLO mode (mS) | 0.416 | 0.290 (-30 %) | 0.390 | 0.519 (+25 %) |
+| | up path (upmix + tia) at fLO, mode 0 (dB at deg) | 13.1 at -171.9 | 10.7 at -178.2 | 13.3 at -178.4 | 14.1 at -168.9 |
+| | up path at 3fLO, mode 1 (dB at deg); 5fLO / 3fLO at top (dB) | 5.6 at -73.1; -12.8 | -1.1 at -86.0; -11.3 | 2.7 at -90.1; -11.2 | 10.7 at -52.8; -13.3 |
+| | range (up_lin): a pair's gm change at +50 mV; offset where it has moved 10 % | -2.7 %; +-90 mV | -3.7 %; +-80 mV | -5.5 %; +-70 mV | -2.4 %; +-90 mV |
+| dcore + bb (dcore_bb) | dcore / bb current (mA) | 3.5 / 4.9 | 5.0 / 4.8 | 2.9 / 3.4 | 3.1 / 5.1 |
+| | G_dn (mS); Z_b (ohm); G_dn Z_b | 3.05; 2226; 6.79 | 2.60; 2449; 6.36 | 2.68; 2444; 6.56 | 3.40; 1959; 6.65 |
+| | fb (MHz); CG Zin at the ripple extremes (ohm) | 0.77; 81-84 | 0.69; 93-97 | 0.70; 89-90 | 0.88; 68-71 |
+
+dcore's current at ss_hot (+41 %) and ss_cold (-17 %) and bb's at ss_cold (-31 %) move with the
+gm servo and the gm-referenced common gates: they hold gm, not current (DR22), as the plan asks
+for the gm-setting units. The loop's delay: the RF path's own lag at fLO, the up path's (upmix and
+tia, 180 deg less its phase) plus fbgm into the vout node (rfpath), is -11.0 / -5.1 / -4.6 /
+-13.6 deg, 0.49 / 0.23 / 0.20 / 0.60 ns at fLO (dcore's Gm cells' own lag is not measured apart);
+the whole loop reads -54 / -24 / -24 / -47 deg (run B), so the rest sits in the down path.
+
+
+## Crossed corners (issue 2, outside CI)
+
+`make crossed`: the shortest bench of each block once at each crossing of *rodeo-null:
+specification*'s ranges (benches/crossed.toml): x_ss_cold_hv (ss, 1.32 V, -40 C), x_ff_hot_lv
+(ff, 1.08 V, 105 C), x_ss_hot_bcs and x_ss_cold_bcs (ss with res and cap bcs), x_ff_cold_wcs (ff
+with res and cap wcs). Runs of 2026-12-21 (`make crossed`; dcore_bb again on
+this circuit's bb, `signoff sim benches/crossed.toml dcore_bb --corner ...`):
+
+| bench | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs |
+|---|---|---|---|---|---|
+| bias_start: started, iba (uA), settle after ramp (ns) | yes, 20.9, 339 | yes, 21.5, 279 | yes, 21.1, 411 | yes, 19.1, 370 | yes, 20.9, 311 |
+| fsgen: fs pulse (ns) | 123 | 81 | 83 | 87 | 121 |
+| amp_a: current (mA), loaded gain at fLO (dB), Zin (ohm), pm (deg) | 8.3, 18.0, 117, 84 | 8.9, 15.1, 132, 89 | 7.7, 15.0, 133, 88 | 6.5, 15.6, 122, 87 | 9.3, 18.0, 116, 84 |
+| fbgm_lin: gm_f (mS), 1 dB source / sink (mA) | 19.9, 7.8 / 7.0 | 19.7, 8.1 / **4.6** | 19.7, 6.7 / 6.1 | 20.8, 6.0 / 6.4 | 19.7, 8.3 / 6.0 |
+| tia_stab: zt at fLO (ohm, deg), phase at 3fLO (deg), pm (deg) | 864, -7.5, -19.7, 77 | 706, -6.8, -18.1, 81 | 696, -6.8, -18.1, 79 | 695, -7.1, -18.1, 77 | 863, -7.8, -20.0, 80 |
+| up_path: g_uu (mS), up-path gain (dB) | 0.47, 15.1 | 0.30, **9.3** | 0.32, **9.9** | 0.42, 12.0 | 0.49, 15.4 |
+| dcore_bb: G_dn (mS), Z_b (ohm), fb (MHz), dcore / bb current (mA), CG Zin (ohm) | 2.90, 2470, 0.68, 2.3 / 3.9, 80 | 3.22, 1823, 0.96, 6.4 / 6.7, 78 | 2.91, 2019, 0.92, **8.4** / 5.8, 85 | 2.99, 2089, 0.90, 4.1 / 3.7, 87 | 2.94, 2290, 0.69, 2.4 / 4.7, 76 |
+
+What failed: nothing stops working at a crossing (every reference starts, every loop keeps >= 76
+deg). Two figures miss: fbgm's sink 1 dB point is 4.6 mA at x_ff_hot_lv against the plan's 5.4
+mA (1.5 x a -15 dBm blocker's 3.6 mA; pending crossed-fbgm-range), and the up path loses 3.5-4 dB
+against tt at the hot crossings (g_uu 0.30-0.32 mS), the same upmix spread as at the locked
+corners (pending upmix-gm). dcore's gm servo holds G_dn within 2.90-3.22 mS at every crossing,
+but with rppd at bcs and ss_hot it draws 8.4 mA (tt 3.5): its current is the price of holding gm
+(DR22), noted here and not a row.
 
 ## Cost of a whole-circuit run (DR8)
 
 | | budget | measured |
 |---|---|---|
-| MOS of the flattened notch netlist (`make count`) | <= 1 400 | 1 275: clock generator 808 (with its 32 line drivers), analog core 467 (dcore 134, upmix 177, bb 115, tia 18, bias 13, fbgm 6, amp_a 4) |
-| simulated time of a run | <= 500 ns | notch and notch3 368 ns, gain40 448 ns |
-| one notch run at tt | <= 15 min | 12.9 min (`signoff sim signoff/rodeo.toml notch --corner tt`, 2026-12-20, with other runs on the machine) |
-| one notch run at ss_hot | <= 15 min | 11.4 min (`signoff sim signoff/rodeo.toml notch --corner ss_hot`, 2026-12-20, beside one other run) |
-| one gain40 run at tt | <= 15 min | about 18 min (run A, sharing the machine): over budget |
-| the same under CI (8 runs at once on 8 cores, clean clone, 2026-12-20) | <= 15 min | notch tt 16.8, ss_hot 12.5, ss_cold 13.6, ff_cold 18.9, mismatch samples 16.9-17.6; notch3 17.9; gain40 20.0 min (run_minutes): over budget when the machine is full |
+| MOS of the flattened notch netlist (`make count`) | <= 1 400 | 1 431: clock generator 808, analog core 618 (upmix 251, dcore 155, bb 126, bias 29, tia 25, fbgm 17, amp_a 15), fsgen 5: over (pending cost-runtime) |
+| simulated time of a run | <= 500 ns | notch and notch3 480 ns; gain40 544 ns: over (its window holds whole periods of both tones after fs) |
+| one notch run | <= 15 min | 15.1-21.1 min in run B (8 runs at once on 8 cores, with other runs beside them); over (pending cost-runtime) |
+| the same under CI | <= 15 min | notch 19.2-25.5 min, notch3 24.1, gain40 20.6 min (the clean-clone CI run, 2026-12-21): over (pending cost-runtime) |
 
 Every notch, notch3 and gain40 run prints its own `run_minutes` (wall time from the deck written to
-its data written; `benches/dft.py`), so the CI log holds the time of each corner. ngspice's
-`rusage` goes to its standard error, which the sign-off's run log does not keep. The whole-circuit
-decks use trapezoidal integration, reltol 1e-3 and KLU; with the block benches' gear and reltol
-1e-4 the same notch run had not finished in 40 minutes (docs/failures.md). Run A took 38 minutes
-of wall time on this machine's 8 cores; the clean-clone `.ci/run` 33 minutes (SIGNOFF OPEN, with
-the same figures as run A).
+its data written; `benches/dft.py`). The whole-circuit decks use trapezoidal integration, reltol
+1e-3 and KLU (*Design failures met*). The clean-clone CI run took 40 min against the 30 that CI
+aims at: nine whole-circuit runs of 480-544 ns share 8 cores (pending cost-runtime); the first
+circuit's runs were 368-448 ns and its CI 33 min.
 
 ## Where things are
 
 | path | what |
 |---|---|
-| `cells/` | one block a file (hand-written SPICE): `amp_a`, `dcore`, `bb`, `upmix`, `tia`, `fbgm`, `bias`; `rodeo_core` and `rodeo_top` are wiring that the benches include |
+| `cells/` | one block a file (hand-written SPICE): `amp_a`, `dcore`, `bb`, `upmix`, `tia`, `fbgm`, `bias`, `fsgen`; `rodeo_core` and `rodeo_top` are wiring that the benches include |
 | `rtl/` | the clock generator (`clkgen.sv`), its Yosys script and netlist converter (`rtl/README.md`) |
-| `benches/` | plain ngspice decks: whole-circuit `notch`, `notch3`, `gain40`, `stab`, `startup`; block benches; post scripts `dft.py` (coherent DFT), `stab.py`, `settle.py` |
-| `model/htm.py` | the harmonic transfer matrix: LO amplitudes, loop sums, rejection and its floor |
+| `benches/` | plain ngspice decks: whole-circuit `notch`, `notch3`, `gain40`, `stab`, `startup` and the design-review runs; block benches; `crossed.toml`; post scripts `dft.py` (coherent DFT, stationarity), `stab.py`, `settle.py` |
+| `model/htm.py` | the harmonic transfer matrix: LO amplitudes, loop sums, rejection, both sidebands |
 | `sizing/` | the gm/ID sweep (`gmid.py`) and its tables (generated, committed) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the clock generator's benches, test cases, planted faults |
-| `docs/` | the review table (`review.md`), design failures (`failures.md`); `doc/design_review.rst` |
+| `scripts/` | MOS count, the ROT3 sweep |
+| `doc/` | the review table (`design_review.rst`), design failures (`failures.md`), the design note of the corners issue (`design_note.md`) |

@@ -135,25 +135,36 @@ block's list.
 2. **ss_cold operating point lost in the whole circuit.** Symptom: the notch deck's operating
    point at ss_cold failed (gmin and source stepping, then "timestep too small" in the transient
    fallback) with the blocks half-way through this issue's redesign (integration run, 00:25).
-   Cause and fix: see the integration notes below.
-
-## Bias, amp_a, fbgm (corners issue; first cut by a helper)
-
-1. Bias supply sensitivity: with an NMOS delta-VGS pair the current moved 8 % from 1.08 to 1.32 V
-   (DIBL in the pair and its mirror). Fix: a PMOS pair with cascodes.
-2. Current subtraction with an rhigh branch left only 20-45 mV across the rhigh, so its current
-   hardly followed the resistor corner: +-19 % over corners. Fix: I = dVGS / (R2 - R1), rhigh's
-   +-25 % spread against rppd's +-10 % in the difference, rsil for the temperature slope.
-3. Bias dead at ss_cold and x_ss_cold_bcs (bias_start printed started = 0): the cascode bias vcn
-   had its own zero-current state. Fix: a second start-up device (MST4) lifting vcn.
-4. fbgm dead (0.08 uA): its replica diode was not tied to the ibf port (fbgm_lin's operating
-   point). Fix: wired.
-5. A VSD-matching resistor in fbgm's PMOS replica pulled ibf to 0.21 V at ss_cold, below the
-   bias sink's compliance. Fix: removed.
-6. fbgm at ss_cold with a narrower PMOS: near triode at vout 0.62 V and 1.08 V, Cout 1.6 pF and
-   +14 deg. Fix: PMOS 600 um and 34 ohm degeneration.
-7. fbgm's 1 dB point 2.3-4.5 mA at the slow corners with 3.6 mA a side and 50-60 ohm
-   degeneration: headroom at 1.08 V. Fix: 4.5 mA a side, less degeneration, a capacitive divider
-   at the gates to set gm_f.
-8. A Tian current probe left on in later analyses of the amp_a bench read a false 51 dB gain.
-   Fix: the probe is switched off before them.
+   Cause: bias's cascode bias vcn was fed from the core and had its own zero-current state, which
+   the solver found from the cells' node sets. Fix: the cascode biases come from resistor-fed
+   diodes; op_core then converges at the four locked corners.
+3. **The loop still settling in the on window at the slow corners.** Symptom: notch at ss_hot
+   and ss_cold refused (on window's residual 4.20 / 3.73 dB apart between its halves; runs
+   2026-12-21 03:36). Per LO period the residual fell 3.2 / 2.2 dB every 16 ns through the window:
+   a closed-loop time constant of 40 / 53 ns (tt 25 ns), against the plan's 10-25 ns. Cause: bb's
+   pole (0.35 MHz at the slow corners) with a loop gain of 19-28. Fix: bb's node capacitance
+   halved (CF and the gate capacitors; fb ~0.78 MHz) and the on window 32 ns later (128 ns after
+   the tone starts): tau 17.8 / 21.4 ns, halves 0.05 / 0.19 dB (ss_hot / ss_cold).
+4. **The 3fLO notch still moving.** Symptom: notch3 at tt refused (8.4 dB between the halves);
+   the residual passed a minimum of -47 dBV at 272 ns and rose again to -37 dBV. Cause: the same
+   slow pole with a loop whose phase at 3fLO is far from 0. Fix: as in 3; notch3 with ROT3 = 2
+   then reads 16.7 dB with halves 0.06 dB.
+5. **Loop gain at ss_cold 25.7 dB against the issue's 26.** Symptom: the notch run at ss_cold
+   with the halved capacitance read L = 25.7 dB at -24 deg (tt 33.7, ss_hot 28.8, ff_cold 31.3).
+   Cause: upmix's g_uu is not held (-30 % at the slow corners against tt). Fix: Z_b 2.0 -> 2.2
+   kohm (fb kept): ss_cold 27.6 dB. The spread itself stays (pending loop-gain-spread).
+6. **The mismatch bench asked for one sample.** Symptom: ``make mm_range`` stopped with "--samples
+   0, or 2 or more". Cause: the sign-off runs no single sample. Fix: the target runs CI's first two
+   samples.
+7. **Mismatch sample 1 refused in its leak window.** Symptom: notch at tt, CI's sample 1 (run
+   2026-12-21 05:26): "the leak window's mean drifts: 0.163 of its figure in the bin". The
+   output's DC fell from -10.8 to -7.1 mV across 112-160 ns. Cause: under mismatch the input's DC
+   (1 nF board capacitors through the source and A's Zin) settles with ~75 ns after fs releases
+   RF; the leak window sat 16-48 ns after that. Fix: every window 64 ns later (leak [208,240] ns):
+   sample 1 stationary, 33.4 dB.
+8. **The small tone loses 1.16-1.26 dB under the -15 dBm blocker** (blocker, tt, against 1 dB).
+   Cause: ~0.8 dB of compression on both tones and ~0.45 dB on the upper one from the loop's
+   shaping at 37.5 MHz, which goes as upmix clips (bb swings ~47 mV). Tried: fbgm at twice the
+   width (1.13 dB; its lower output resistance cost 1.5 dB of gain); the tia's RF 0.94 -> 1.4 kohm
+   with Z_b 2.2 -> 1.47 kohm (0.85 dB, but loop gain 21.6 dB at ss_cold and notch3 not
+   stationary). Not fixed: pending blocker-tt.
