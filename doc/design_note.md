@@ -83,8 +83,8 @@ brings out its synchronised reset (`rs_n`, one buf_1) and fsgen turns its releas
 4 pF cap_cmim held at vdd in reset and discharged through 39 kohm of rppd, read by an inverter. A
 counter in the clock generator would have cost 180 MOS (four dfrbpq and their logic: 988 against
 808); the timer costs 5 MOS. The pulse is 81-128 ns over the nine corners of benches/crossed.toml
-(fsgen bench, schematic), shorter than the plan's ~150 ns so that the notch windows start at 144 ns
-and a notch run stays at 384 ns.
+(fsgen bench, schematic), shorter than the plan's ~150 ns; the notch windows start at 208 ns,
+after the input's own DC tail (see "Loop speed").
 
 ## Windows (DR13)
 The notch post splits each window into halves of whole LO periods and refuses a window whose
