@@ -78,7 +78,8 @@ generator of this circuit, 2026-12-20). Faults: the model's swapped k and N and 
 generator's wrong mode-1 step are both caught (CI).
 The clean-clone `.ci/run` of this circuit (commit 962ef45, 2026-12-21, empty HOME) printed the
 same figures at every row and corner: SIGNOFF OPEN (13 of 21 spec rows passed, every other on
-`signoff/pending`), 40 min, exit 0.
+`signoff/pending`), 40 min with the block runs of this issue beside it, exit 0; again on 992b742
+(the records on top), alone on the machine: the same, 32 min.
 
 ## Whole loop per corner (schematic, run B)
 
@@ -191,12 +192,12 @@ but with rppd at bcs and ss_hot it draws 8.4 mA (tt 3.5): its current is the pri
 | MOS of the flattened notch netlist (`make count`) | <= 1 400 | 1 431: clock generator 808, analog core 618 (upmix 251, dcore 155, bb 126, bias 29, tia 25, fbgm 17, amp_a 15), fsgen 5: over (pending cost-runtime) |
 | simulated time of a run | <= 500 ns | notch and notch3 480 ns; gain40 544 ns: over (its window holds whole periods of both tones after fs) |
 | one notch run | <= 15 min | 15.1-21.1 min in run B (8 runs at once on 8 cores, with other runs beside them); over (pending cost-runtime) |
-| the same under CI | <= 15 min | notch 19.2-25.5 min, notch3 24.1, gain40 20.6 min (the clean-clone CI run, 2026-12-21): over (pending cost-runtime) |
+| the same under CI | <= 15 min | notch 19.2-25.5 min, notch3 24.1, gain40 20.6 min (first clean-clone CI run, 2026-12-21); 12.7-20.0 min in the second, alone on the machine: over (pending cost-runtime) |
 
 Every notch, notch3 and gain40 run prints its own `run_minutes` (wall time from the deck written to
 its data written; `benches/dft.py`). The whole-circuit decks use trapezoidal integration, reltol
-1e-3 and KLU (*Design failures met*). The clean-clone CI run took 40 min against the 30 that CI
-aims at: nine whole-circuit runs of 480-544 ns share 8 cores (pending cost-runtime); the first
+1e-3 and KLU (*Design failures met*). The clean-clone CI runs took 40 and 32 min against the 30
+that CI aims at: nine whole-circuit runs of 480-544 ns share 8 cores (pending cost-runtime); the first
 circuit's runs were 368-448 ns and its CI 33 min.
 
 ## Where things are
