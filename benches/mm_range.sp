@@ -1,10 +1,10 @@
 mm_range: baseband offsets under mismatch over 2 us, against upmix's input range (transistors)
 * Whole circuit (rodeo_top), mode 0, fclk = 500 MHz, en = 1, no tone; run with a mismatch sample
 * (signoff sim ... --samples 2: CI's first two samples). Each bb pair's differential DC and the
-* pairs' common mode, averaged over one LO period, at 0.25, 0.5, 1 and 2 us: the offsets that the loop does not
-* correct settle with the open-loop baseband pole (second design review, case 4). Prints, per
-* instant, the largest pair offset (mV) and the common-mode spread (mV), and the tone-free output
-* at fLO in the last LO period. Outside CI (make mm_range).
+* pairs' common mode, averaged over one LO period, at 0.25, 0.5, 1 and 2 us: the offsets that the
+* loop does not correct settle with the open-loop baseband pole (second design review, case 4).
+* Prints, per instant, the largest pair offset (mV) and the common-mode spread (mV), and the
+* tone-free output at fLO in the last LO period. Outside CI (make mm_range).
 .include ../cells/rodeo_top.spice
 .options reltol=1e-3 method=trapezoidal klu
 .param fclk=500e6
