@@ -50,7 +50,7 @@ rot3_sweep: netlist
 
 # Crossed corners (issue 2): the shortest bench of each block at the crossings of
 # benches/crossed.toml, one after the other; each run's figures go to build/crossed/BENCH_CORNER.log.
-CROSSED_BENCHES ?= bias_start fsgen fbgm_lin amp_a tia_stab up_path dcore_bb
+CROSSED_BENCHES ?= bias_start fsgen fbgm_lin amp_a tia_stab up_path dcore_bb clk_margin
 CROSSED_CORNERS ?= x_ss_cold_hv x_ff_hot_lv x_ss_hot_bcs x_ss_cold_bcs x_ff_cold_wcs
 crossed: netlist
 	@mkdir -p build/crossed

@@ -38,52 +38,61 @@ xdut clk rst_n mode ckp ckn
 + rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7
 + up0 up1 up2 up3 up4 up5 up6 up7 un0 un1 un2 un3 un4 un5 un6 un7 rs_n vddc 0 clkgen
 
-* loads: each phase line = gates of 8 switches W = 4 um L = 0.13 um (one device, ng = 8, w = 32 um)
-* with channels at 0.22 V, plus 20 fF of wire; ckp, ckn = 22 switches W = 8 um + 50 fF
+* loads as the schematic has them, channels at 0.22 V: rp/rn lines dcore's 4 x 2.86 + 2 x 4 um of
+* switch gate and 35 fF of wire; up/un lines upmix's 6 x 4 + 2 x 1.6 um and 45 fF; ckp, ckn dcore's
+* 38.9 um and upmix's 89.6 um and 130 fF; rs_n 32 um and 20 fF (more than fsgen's one gate)
 .subckt lline g vch
 xm vch g vch 0 sg13_lv_nmos w=32u l=0.13u ng=8
 xw g 0 cparasitic c=20f
 .ends
+.subckt lrp g vch
+xm vch g vch 0 sg13_lv_nmos w=19.4u l=0.13u ng=6
+xw g 0 cparasitic c=35f
+.ends
+.subckt lup g vch
+xm vch g vch 0 sg13_lv_nmos w=27.2u l=0.13u ng=8
+xw g 0 cparasitic c=45f
+.ends
 .subckt lck g vch
-xm vch g vch 0 sg13_lv_nmos w=176u l=0.13u ng=44
-xw g 0 cparasitic c=50f
+xm vch g vch 0 sg13_lv_nmos w=128.5u l=0.13u ng=32
+xw g 0 cparasitic c=130f
 .ends
 xlckp ckp vch lck
 xlckn ckn vch lck
 * rs_n: the fast-settle timer's switch gate (cells/fsgen) and wire
 xlrs rs_n vch lline
-xlrp0 rp0 vch lline
-xlrp1 rp1 vch lline
-xlrp2 rp2 vch lline
-xlrp3 rp3 vch lline
-xlrp4 rp4 vch lline
-xlrp5 rp5 vch lline
-xlrp6 rp6 vch lline
-xlrp7 rp7 vch lline
-xlrn0 rn0 vch lline
-xlrn1 rn1 vch lline
-xlrn2 rn2 vch lline
-xlrn3 rn3 vch lline
-xlrn4 rn4 vch lline
-xlrn5 rn5 vch lline
-xlrn6 rn6 vch lline
-xlrn7 rn7 vch lline
-xlup0 up0 vch lline
-xlup1 up1 vch lline
-xlup2 up2 vch lline
-xlup3 up3 vch lline
-xlup4 up4 vch lline
-xlup5 up5 vch lline
-xlup6 up6 vch lline
-xlup7 up7 vch lline
-xlun0 un0 vch lline
-xlun1 un1 vch lline
-xlun2 un2 vch lline
-xlun3 un3 vch lline
-xlun4 un4 vch lline
-xlun5 un5 vch lline
-xlun6 un6 vch lline
-xlun7 un7 vch lline
+xlrp0 rp0 vch lrp
+xlrp1 rp1 vch lrp
+xlrp2 rp2 vch lrp
+xlrp3 rp3 vch lrp
+xlrp4 rp4 vch lrp
+xlrp5 rp5 vch lrp
+xlrp6 rp6 vch lrp
+xlrp7 rp7 vch lrp
+xlrn0 rn0 vch lrp
+xlrn1 rn1 vch lrp
+xlrn2 rn2 vch lrp
+xlrn3 rn3 vch lrp
+xlrn4 rn4 vch lrp
+xlrn5 rn5 vch lrp
+xlrn6 rn6 vch lrp
+xlrn7 rn7 vch lrp
+xlup0 up0 vch lup
+xlup1 up1 vch lup
+xlup2 up2 vch lup
+xlup3 up3 vch lup
+xlup4 up4 vch lup
+xlup5 up5 vch lup
+xlup6 up6 vch lup
+xlup7 up7 vch lup
+xlun0 un0 vch lup
+xlun1 un1 vch lup
+xlun2 un2 vch lup
+xlun3 un3 vch lup
+xlun4 un4 vch lup
+xlun5 un5 vch lup
+xlun6 un6 vch lup
+xlun7 un7 vch lup
 
 .save v(vddc) v(ckp) v(ckn) v(rst_n) i(vddc)
 .save v(rp0) v(rp1) v(rp2) v(rp3) v(rp4) v(rp5) v(rp6) v(rp7)

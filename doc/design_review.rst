@@ -72,14 +72,15 @@ margin or a figure of the plan; **low** costs time or a record.
      - a re-timing lag window proportional to the period cannot hold over corners
      - high
      - absolute margins of >= 100 ps at the switch pins
-     - ``clk_margin`` (CI, four corners; own row retime_margin)
-     - met: 171.6 / 139.3 / 147.7 / 108.5 ps (tt / ss_hot / ss_cold / ff_cold)
+     - ``clk_margin`` (CI, four corners; own row retime_margin), with the schematic's loads on
+       every line since the corners issue (*Design failures met*, corners issue 10)
+     - met: 190.7 / 134.2 / 142.5 / 123.6 ps (tt / ss_hot / ss_cold / ff_cold)
    * - DR8
      - device count and run time over budget
      - low
      - lean clock generator; whole-circuit decks with trapezoidal integration, reltol 1e-3, KLU
      - ``make count``; each whole-circuit run prints run_minutes
-     - open: 1 431 MOS against 1 400; a notch run takes 15-21 min with the machine full
+     - open: 1 463 MOS against 1 400; a notch run takes 15-21 min with the machine full
        (pending cost-runtime)
    * - DR9
      - Gm-cell DC into iout steps per slot: CGs cut off or their Zin swings
@@ -159,7 +160,8 @@ margin or a figure of the plan; **low** costs time or a record.
        upmix); more loop gain
      - ``blocker`` (tt)
      - open: the small tone loses 1.26 dB at tt (first circuit 2.4; limit 1), depth 27.6 dB
-       at that level; three attempts in *Design failures met* (pending blocker-tt)
+       at that level; four attempts in *Design failures met*, corners issue 8 and 9 (pending
+       blocker-tt)
    * - DR19
      - split AC-coupled gates on amp_a leave inp's DC to RF (1.2 us)
      - high

@@ -107,9 +107,10 @@ module clkgen #(
     else if (clk_l) begin rcn = d;    ucn = u;    end
 
   // ---------------------------------------------------------------------------------------------
-  // Decoders, active low, and the line drivers (kit inverters, instantiated). Load of a line:
-  // 8 NMOS gates W = 4 um L = 0.13 um + 20 fF of wire (about 0.1 pF): sg13g2_inv_4 (an inv_8
-  // loads the nand3 of the decoder more than it gains: 85 ps less DR7 margin at ss_cold).
+  // Decoders, active low, and the line drivers (kit inverters, instantiated). rp/rn: dcore's
+  // 19.4 um of switch gate + 35 fF of wire, sg13g2_inv_4 (an inv_8 loads the decoder's nand3
+  // more than it gains). up/un: upmix's 27.2 um + 45 fF; the un lines (from the latches) keep
+  // inv_4, the up lines' inv_4 left 94 ps of DR7 margin at ss_hot: three inverters (1, 2, 8).
   // ---------------------------------------------------------------------------------------------
   logic [7:0] rp_b, rn_b, up_b, un_b;
   clkgen_dec3 u_dec_rp (.c(d),   .y_b(rp_b));
@@ -120,15 +121,18 @@ module clkgen #(
   for (genvar i = 0; i < 8; i++) begin : g_drv
     (* keep *) sg13g2_inv_4 u_rp (.Y(rp[i]), .A(rp_b[i]));
     (* keep *) sg13g2_inv_4 u_rn (.Y(rn[i]), .A(rn_b[i]));
-    (* keep *) sg13g2_inv_4 u_up (.Y(up[i]), .A(up_b[i]));
     (* keep *) sg13g2_inv_4 u_un (.Y(un[i]), .A(un_b[i]));
+    logic up_1, up_2;  // the up driver's inner nodes
+    (* keep *) sg13g2_inv_1 u_up1 (.Y(up_1), .A(up_b[i]));
+    (* keep *) sg13g2_inv_2 u_up2 (.Y(up_2), .A(up_1));
+    (* keep *) sg13g2_inv_8 u_up (.Y(up[i]), .A(up_2));
   end
 
   // ---------------------------------------------------------------------------------------------
   // Non-overlapping re-timing clocks from the master clock itself (the slot edges are clk edges).
   // Cross-coupled NOR pair: each side rises only after the other side's NOR output has fallen,
   // so the gap is about one NOR delay; the two drivers are equal cells with equal loads, so the
-  // gap holds at the loads. Load: 22 NMOS gates W = 8 um + 50 fF (about 0.5 pF): sg13g2_buf_16.
+  // gap holds at the loads. Load: dcore's and upmix's 128.5 um of gate + 130 fF: sg13g2_buf_16.
   // ---------------------------------------------------------------------------------------------
   logic clk_b, ckp_i, ckn_i;
   (* keep *) sg13g2_inv_1  u_ckb  (.Y(clk_b), .A(clk));

@@ -68,13 +68,14 @@ extracted core stays on the pending list (dcore-layout). CI (`.ci/run`) prints t
 | clkgen_bench: failed checks | 0 | 0 | Icarus, RTL and gate level | met |
 | clkgen_reset: unknown outputs after reset | 0 | 0 | Icarus, RTL and gate level | met |
 | flow_drc, flow_setup, flow_hold | 0, >= 0, >= 0 | - | OpenROAD flow | pending: not built |
-| retime_margin (project's own row, DR7) | >= 100 ps | tt 171.6, ss_hot 139.3, ss_cold 147.7, ff_cold 108.5 ps | schematic, run E | met |
+| retime_margin (project's own row, DR7) | >= 100 ps | tt 190.7, ss_hot 134.2, ss_cold 142.5, ff_cold 123.6 ps | schematic, run E | met |
 
 Runs (all `signoff sim signoff/rodeo.toml ... --schematic` on 2026-12-21, this circuit, with other
 runs sharing the machine): **B** `notch notch3 -j 8` (the four corners, CI's three samples and
 notch3 at tt); **C** `stab --corner tt,ss_hot,ss_cold,ff_cold` and `gain40 --corner tt`; **D**
 `startup --corner tt,ss_hot,ss_cold,ff_cold`; **E** `clk_margin` at the four corners (the clock
-generator of this circuit, 2026-12-20). Faults: the model's swapped k and N and the clock
+generator of this circuit with the up lines' tapered drivers, every line loaded as the schematic
+loads it, 2026-12-21). Faults: the model's swapped k and N and the clock
 generator's wrong mode-1 step are both caught (CI).
 The clean-clone `.ci/run` of this circuit (commit 962ef45, 2026-12-21, empty HOME) printed the
 same figures at every row and corner: SIGNOFF OPEN (13 of 21 spec rows passed, every other on
@@ -189,7 +190,7 @@ but with rppd at bcs and ss_hot it draws 8.4 mA (tt 3.5): its current is the pri
 
 | | budget | measured |
 |---|---|---|
-| MOS of the flattened notch netlist (`make count`) | <= 1 400 | 1 431: clock generator 808, analog core 618 (upmix 251, dcore 155, bb 126, bias 29, tia 25, fbgm 17, amp_a 15), fsgen 5: over (pending cost-runtime) |
+| MOS of the flattened notch netlist (`make count`) | <= 1 400 | 1 463: clock generator 840, analog core 618 (upmix 251, dcore 155, bb 126, bias 29, tia 25, fbgm 17, amp_a 15), fsgen 5: over (pending cost-runtime) |
 | simulated time of a run | <= 500 ns | notch and notch3 480 ns; gain40 544 ns: over (its window holds whole periods of both tones after fs) |
 | one notch run | <= 15 min | 15.1-21.1 min in run B (8 runs at once on 8 cores, with other runs beside them); over (pending cost-runtime) |
 | the same under CI | <= 15 min | notch 19.2-25.5 min, notch3 24.1, gain40 20.6 min (first clean-clone CI run, 2026-12-21); 12.7-20.0 min in the second, alone on the machine: over (pending cost-runtime) |

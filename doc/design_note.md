@@ -117,7 +117,12 @@ tia's RF 0.94 -> 1.4 kohm with Z_b 2.2 -> 1.47 kohm, the same L on paper with bb
 0.85 dB. That last one was not taken: its loop gain fell to 21.6 dB at ss_cold (notch 22.3 dB)
 and 26.2 at ss_hot, and notch3 was no longer stationary (0.93 dB between its halves) with the
 tia's extra lag at 3fLO. Taking it needs ROT3 swept again and the slow corners' loop gain back,
-which is upmix's g_uu held (DR22). Listed (pending blocker-tt).
+which is upmix's g_uu held (DR22). A fourth, on upmix's range itself (*Design failures met*,
+corners issue 9): 38 % of each cell's current through its switches in place of 22 %, with wider
+switches, reads 0.80 dB at tt, but with the clock running the up path loses 28 % of g_uu at
+ss_hot (the switch node climbs in the gaps and zero slots, where the clamp takes signal), the
+loop 19.5 dB there, and the wider switches cost the re-timing margin. The range wants the zero
+slots' current dumped at tip's level rather than clamped. Listed (pending blocker-tt).
 
 ## Leak under mismatch (DR16)
 The tone-free fLO at vout under mismatch comes from each bb pair's differential DC error I_e

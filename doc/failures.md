@@ -168,3 +168,30 @@ block's list.
    width (1.13 dB; its lower output resistance cost 1.5 dB of gain); the tia's RF 0.94 -> 1.4 kohm
    with Z_b 2.2 -> 1.47 kohm (0.85 dB, but loop gain 21.6 dB at ss_cold and notch3 not
    stationary). Not fixed: pending blocker-tt.
+9. **upmix's range bought with standing current loses the up path's gain at the slow corners.**
+   Fourth attempt at 8 (runs of 2026-12-21, 09:15-10:15, not landed). The cells' range is their
+   standing current: the PMOS cascode cuts when a cell's current falls by more than the ~22 %
+   that the x-sink leaves it (up_lin: a pair's gain -18 % at tt, -40 % at ss_cold for +-50 mV on
+   each node). Tried: x-sinks at 0.6 of their width (38 % standing), re-timing switches 2x,
+   steering 1.5x, clamp 1.36x: up_lin's pair -3.8 / -6.7 / -5.4 / -3.8 % at tt / ss_hot /
+   ss_cold / ff_cold, and the blocker bench at tt 0.80 dB (limit 1), notch at that level 26.5 dB.
+   But with the clock running (up_path) g_uu fell 0.290 -> 0.210 mS at ss_hot and 0.390 ->
+   0.289 at ss_cold, with 3fLO at tip -48 against -68 dBc; the whole loop then read 19.5 dB at
+   ss_hot (notch 20.3 dB) and ss_cold's on window was refused (1.16 dB between halves). Cause,
+   as far as was found: the switch node d carries the standing current through the clock gaps
+   and zero slots and climbs ~0.2 V higher, where the clamp and the cascode take part of the
+   signal; neither a 4x clamp range (0.21 -> 0.245 mS) nor 4-8x the capacitance at d (0.167,
+   0.123 mS: it delivers charge late, into the next slot's output) restores it, and any more
+   standing current (x-sinks at 0.8: 0.193 mS) does the same. The wider switches also put
+   retime_margin under 100 ps (60.6 ps at ss_hot). Not taken; upmix stays as landed. Next: a
+   dump switch that takes a cell's current to a node at tip's level in its zero slots (no clamp
+   swing), which needs lines of its own from the clock generator.
+10. **retime_margin read with lighter phase lines than the schematic's.** Symptom: clk_margin's
+   loads were 32 um of switch gate and 20 fF on every phase line; the schematic's up/un lines
+   carry 27.2 um and 45 fF of estimated wire (upmix 30 fF, the core 15 fF), its ck lines 128.5 um
+   and 130 fF. With the schematic's loads the margin is 94.4 ps at ss_hot (mp_before; tt 166.3,
+   ff_cold 107.4). Cause: the bench's loads were written before the cells' wire estimates.
+   Fix: the bench carries the schematic's loads line by line, and the up lines' driver is three
+   tapered inverters (inv_1, inv_2, inv_8; an inv_8 alone read 45.7 ps, its nand3 being slow):
+   190.7 / 134.2 / 142.5 / 123.6 ps at tt / ss_hot / ss_cold / ff_cold (clk_margin, schematic,
+   2026-12-21), clock generator 840 MOS.

@@ -42,14 +42,17 @@ the AFS mapping"; *Design review of the plan*, DR5, DR7, DR8.
 Synchronisers, a 3-bit phase counter (d ← d + k) and the up phase beside it (u ← d + k − k·n_k,
 same mode value) in `dfrbpq_1`, registered on the falling edge of a delayed clock (with no
 rotation u equals d and is merged away). `rp`/`up` decode the registered codes; `rn`/`un` decode copies taken by `dlhrq_1` latches (reset)
-transparent while clk is high. Each decoder is 3 inverters and 8 `nand3_1`, each line driver an
-`inv_4`; `ckp`/`ckn` come from a cross-coupled `nor2_2` pair through `buf_16` drivers. Decoding
+transparent while clk is high. Each decoder is 3 inverters and 8 `nand3_1`; the rp, rn and un
+line drivers are an `inv_4` each, the up lines (upmix's 27.2 um of switch gate and 45 fF of wire
+each, the heaviest) three tapered inverters (`inv_1`, `inv_2`, `inv_8`); `ckp`/`ckn` come from a
+cross-coupled `nor2_2` pair through `buf_16` drivers. Decoding
 after the registers needs 3 + 3 latches in place of 32 (about 1 080 MOS estimated for per-line
 latches) and is one-hot by construction.
 
 The rotation built in is ROT1 = 0, ROT3 = 2 (rtl/Makefile), chosen from the whole circuit's
-notch runs (project README, loop measurements): 808 MOS with the reset latches (115 cells: 9
-dfrbpq_1, 5 dlhrq_1, 32 nand3_1, 32 inv_4, ...; `build/clkgen/mos.txt`). Before the latch reset:
+notch runs (project README, loop measurements): 840 MOS (132 cells: 9 dfrbpq_1, 5 dlhrq_1, 32
+nand3_1, 24 inv_4, 8 inv_8, ...; `build/clkgen/mos.txt`); 808 before the up lines' drivers were
+tapered (corners issue, DR7 with the schematic's line loads). Before the latch reset:
 636 at ROT1 = ROT3 = 0 (101 cells: 7 dfrbpq_1,
 3 dlhq_1, 32 nand3_1, 32 inv_4, 14 inv_1, 2 buf_16, 2 nor2_2, 1 dlygate4sd1_1, 1 buf_1,
 1 inv_2, 2 xor2_1, 1 xnor2_1, 1 o21ai_1, 1 nand2_1, 1 nor2_1; with no rotation the up register
@@ -69,10 +72,10 @@ ROT1 = ROT3 = 0 and at ROT1 = 6, ROT3 = 1. A planted slip (`tests/faults/clkgen_
 the counter stepping by 5 in mode 1) gives `fails = 6405`.
 
 DR7 transistor bench `benches/clk_margin.sp` (a row of the project's configuration, retime_margin,
-at every corner; the figures of the netlist now built are in the project README: 95.8 ps at
-ss_hot, below the 100 ps row, since the reset latches; 108.5 ps at ss_cold). The table below is from the design runs
-(schematic: the generated netlist as kit
-transistors, the stated switch and wire loads, no other parasitics):
+at every corner; the figures of the netlist now built, with the schematic's own loads on every
+line, are in the project README). The table below is from the early design runs (schematic: the
+generated netlist as kit transistors, 32 um of switch gate and 20 fF on every line, no other
+parasitics):
 `signoff sim signoff/rodeo.toml clk_margin --corner C [--at fclk=400e6]`, ROT1 = ROT3 = 0, latches
 without reset.
 Margins in ps: line fully on (0.9 vdd) before its ck half starts / after it ends (ck through
@@ -127,3 +130,7 @@ than the down ones and switch earlier.
 8. Gate-level Icarus with `-gspecify` fails on the kit models (`ifnone` with edge paths), so the
    gate-level benches run at zero delay; the DR5 sweep therefore tests the logic's order of
    events, not real capture windows (the transistor bench covers timing).
+9. DR7 with the schematic's line loads (corners issue): the bench's 32 um and 20 fF on every line
+   were lighter than the up lines' 27.2 um and 45 fF of estimated wire; with the schematic's loads
+   the up lines were fully on only 94 ps before ckp at ss_hot. Tried: inv_8 on the up lines (46
+   ps: the nand3 again). Fix: the up lines driven through inv_1, inv_2, inv_8 (+32 MOS).
