@@ -6,7 +6,8 @@
 .param rh = {1/(1/(8.15*zb) - 18e-6)}
 .param lrh = {(rh - 140)/260*0.506e-6}
 .param ceff = {1.23e-8/zb}
-.param cf = {ceff - 3.125e-12}
+.param cg = 6.25e-12                                        ; xcga/xcgb: 50u x 10u of gate oxide
+.param cf = {ceff - cg/2}
 .param wcf = {sqrt(cf/1.5e-3)}
 * ---- gm reference: I = Vt ln(K)/RS (weak inversion, K = 4), the CGs' Zin ~ Vt/I ----
 xmp1 pg pg vdd vdd sg13_lv_pmos w=60u l=1u ng=12            ; ~ 21 uA tt, 0.36 uA/um
