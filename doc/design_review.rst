@@ -74,7 +74,7 @@ margin or a figure of the plan; **low** costs time or a record.
      - absolute margins of >= 100 ps at the switch pins
      - ``clk_margin`` (CI, four corners; own row retime_margin), with the schematic's loads on
        every line since the corners issue (*Design failures met*, corners issue 10)
-     - met: 190.7 / 134.2 / 142.5 / 123.6 ps (tt / ss_hot / ss_cold / ff_cold)
+     - met: 190.7 / 134.2 / 138.4 / 123.6 ps (tt / ss_hot / ss_cold / ff_cold)
    * - DR8
      - device count and run time over budget
      - low

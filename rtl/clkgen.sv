@@ -110,7 +110,9 @@ module clkgen #(
   // Decoders, active low, and the line drivers (kit inverters, instantiated). rp/rn: dcore's
   // 19.4 um of switch gate + 35 fF of wire, sg13g2_inv_4 (an inv_8 loads the decoder's nand3
   // more than it gains). up/un: upmix's 27.2 um + 45 fF; the un lines (from the latches) keep
-  // inv_4, the up lines' inv_4 left 94 ps of DR7 margin at ss_hot: three inverters (1, 2, 8).
+  // inv_4, the up lines' inv_4 left 94 ps of DR7 margin at ss_hot: three inverters (1, 1, 8),
+  // the middle one small so that the decoder's glitches at a code change stay under 0.9 vdd
+  // (with inv_2 there, a 110 ps glitch on up2 and up6 reached it in mode 1 at ss, 1.32 V, -40 C).
   // ---------------------------------------------------------------------------------------------
   logic [7:0] rp_b, rn_b, up_b, un_b;
   clkgen_dec3 u_dec_rp (.c(d),   .y_b(rp_b));
@@ -124,7 +126,7 @@ module clkgen #(
     (* keep *) sg13g2_inv_4 u_un (.Y(un[i]), .A(un_b[i]));
     logic up_1, up_2;  // the up driver's inner nodes
     (* keep *) sg13g2_inv_1 u_up1 (.Y(up_1), .A(up_b[i]));
-    (* keep *) sg13g2_inv_2 u_up2 (.Y(up_2), .A(up_1));
+    (* keep *) sg13g2_inv_1 u_up2 (.Y(up_2), .A(up_1));
     (* keep *) sg13g2_inv_8 u_up (.Y(up[i]), .A(up_2));
   end
 

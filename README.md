@@ -68,7 +68,7 @@ extracted core stays on the pending list (dcore-layout). CI (`.ci/run`) prints t
 | clkgen_bench: failed checks | 0 | 0 | Icarus, RTL and gate level | met |
 | clkgen_reset: unknown outputs after reset | 0 | 0 | Icarus, RTL and gate level | met |
 | flow_drc, flow_setup, flow_hold | 0, >= 0, >= 0 | - | OpenROAD flow | pending: not built |
-| retime_margin (project's own row, DR7) | >= 100 ps | tt 190.7, ss_hot 134.2, ss_cold 142.5, ff_cold 123.6 ps | schematic, run E | met |
+| retime_margin (project's own row, DR7) | >= 100 ps | tt 190.7, ss_hot 134.2, ss_cold 138.4, ff_cold 123.6 ps | schematic, run E | met |
 
 Runs (all `signoff sim signoff/rodeo.toml ... --schematic` on 2026-12-21, this circuit, with other
 runs sharing the machine): **B** `notch notch3 -j 8` (the four corners, CI's three samples and
@@ -177,6 +177,7 @@ this circuit's bb, `signoff sim benches/crossed.toml dcore_bb --corner ...`):
 | tia_stab: zt at fLO (ohm, deg), phase at 3fLO (deg), pm (deg) | 864, -7.5, -19.7, 77 | 706, -6.8, -18.1, 81 | 696, -6.8, -18.1, 79 | 695, -7.1, -18.1, 77 | 863, -7.8, -20.0, 80 |
 | up_path: g_uu (mS), up-path gain (dB) | 0.47, 15.1 | 0.30, **9.3** | 0.32, **9.9** | 0.42, 12.0 | 0.49, 15.4 |
 | dcore_bb: G_dn (mS), Z_b (ohm), fb (MHz), dcore / bb current (mA), CG Zin (ohm) | 2.90, 2470, 0.68, 2.3 / 3.9, 80 | 3.22, 1823, 0.96, 6.4 / 6.7, 78 | 2.91, 2019, 0.92, **8.4** / 5.8, 85 | 2.99, 2089, 0.90, 4.1 / 3.7, 87 | 2.94, 2290, 0.69, 2.4 / 4.7, 76 |
+| clk_margin: smallest re-timing margin (ps), every line as the schematic loads it | 181.7 | 184.0 | 143.9 | 147.1 | 119.2 |
 
 What failed: nothing stops working at a crossing (every reference starts, every loop keeps >= 76
 deg). Two figures miss: fbgm's sink 1 dB point is 4.6 mA at x_ff_hot_lv against the plan's 5.4
@@ -184,7 +185,10 @@ mA (1.5 x a -15 dBm blocker's 3.6 mA; pending crossed-fbgm-range), and the up pa
 against tt at the hot crossings (g_uu 0.30-0.32 mS), the same upmix spread as at the locked
 corners (pending upmix-gm). dcore's gm servo holds G_dn within 2.90-3.22 mS at every crossing,
 but with rppd at bcs and ss_hot it draws 8.4 mA (tt 3.5): its current is the price of holding gm
-(DR22), noted here and not a row.
+(DR22), noted here and not a row. The clock generator's margins (clk_margin, added to `make crossed`
+with its last change, runs of 2026-12-21) stay >= 119 ps at every crossing; with an inv_2 in the
+middle of the up lines' new driver, a decoder glitch on up2 and up6 in mode 1 reached 0.9 vdd at
+x_ss_cold_hv (read as -1608 ps), which the inv_1 there keeps under (*Design failures met*).
 
 ## Cost of a whole-circuit run (DR8)
 

@@ -192,6 +192,8 @@ block's list.
    and 130 fF. With the schematic's loads the margin is 94.4 ps at ss_hot (mp_before; tt 166.3,
    ff_cold 107.4). Cause: the bench's loads were written before the cells' wire estimates.
    Fix: the bench carries the schematic's loads line by line, and the up lines' driver is three
-   tapered inverters (inv_1, inv_2, inv_8; an inv_8 alone read 45.7 ps, its nand3 being slow):
-   190.7 / 134.2 / 142.5 / 123.6 ps at tt / ss_hot / ss_cold / ff_cold (clk_margin, schematic,
+   inverters (inv_1, inv_1, inv_8; an inv_8 alone read 45.7 ps, its nand3 being slow; with inv_2
+   in the middle a decoder glitch on up2/up6 reached 0.9 vdd in mode 1 at the crossing x_ss_cold_hv
+   and read as -1608 ps, the small middle stage keeps it under):
+   190.7 / 134.2 / 138.4 / 123.6 ps at tt / ss_hot / ss_cold / ff_cold (clk_margin, schematic,
    2026-12-21), clock generator 840 MOS.

@@ -44,14 +44,14 @@ same mode value) in `dfrbpq_1`, registered on the falling edge of a delayed cloc
 rotation u equals d and is merged away). `rp`/`up` decode the registered codes; `rn`/`un` decode copies taken by `dlhrq_1` latches (reset)
 transparent while clk is high. Each decoder is 3 inverters and 8 `nand3_1`; the rp, rn and un
 line drivers are an `inv_4` each, the up lines (upmix's 27.2 um of switch gate and 45 fF of wire
-each, the heaviest) three tapered inverters (`inv_1`, `inv_2`, `inv_8`); `ckp`/`ckn` come from a
+each, the heaviest) three inverters (`inv_1`, `inv_1`, `inv_8`); `ckp`/`ckn` come from a
 cross-coupled `nor2_2` pair through `buf_16` drivers. Decoding
 after the registers needs 3 + 3 latches in place of 32 (about 1 080 MOS estimated for per-line
 latches) and is one-hot by construction.
 
 The rotation built in is ROT1 = 0, ROT3 = 2 (rtl/Makefile), chosen from the whole circuit's
 notch runs (project README, loop measurements): 840 MOS (132 cells: 9 dfrbpq_1, 5 dlhrq_1, 32
-nand3_1, 24 inv_4, 8 inv_8, ...; `build/clkgen/mos.txt`); 808 before the up lines' drivers were
+nand3_1, 31 inv_1, 24 inv_4, 8 inv_8, ...; `build/clkgen/mos.txt`); 808 before the up lines' drivers were
 tapered (corners issue, DR7 with the schematic's line loads). Before the latch reset:
 636 at ROT1 = ROT3 = 0 (101 cells: 7 dfrbpq_1,
 3 dlhq_1, 32 nand3_1, 32 inv_4, 14 inv_1, 2 buf_16, 2 nor2_2, 1 dlygate4sd1_1, 1 buf_1,
@@ -133,4 +133,6 @@ than the down ones and switch earlier.
 9. DR7 with the schematic's line loads (corners issue): the bench's 32 um and 20 fF on every line
    were lighter than the up lines' 27.2 um and 45 fF of estimated wire; with the schematic's loads
    the up lines were fully on only 94 ps before ckp at ss_hot. Tried: inv_8 on the up lines (46
-   ps: the nand3 again). Fix: the up lines driven through inv_1, inv_2, inv_8 (+32 MOS).
+   ps: the nand3 again); inv_1, inv_2, inv_8 (134 ps, but a decoder glitch on up2/up6 in mode 1
+   reached 0.9 vdd at ss, 1.32 V, -40 C). Fix: the up lines driven through inv_1, inv_1, inv_8
+   (+32 MOS): the small middle stage filters the glitch.
