@@ -66,8 +66,8 @@ margin or a figure of the plan; **low** costs time or a record.
      - gm-holding units (DR22); L0 and phase per corner recorded
      - notch runs at four corners (loop gain and phase at fLO); ``gain40`` (CI, tt);
        ``gain40_ss_cold``; ``gain40_400``
-     - open: the whole loop's phase at fLO is -24 to -54 deg against the plan's 15, and L at tt
-       (35.5 dB) exceeds the plan's 40 (README, loop table); model peaking not built (third issue)
+     - open: the whole loop's phase at fLO is -24 to -55 deg against the plan's 15, and L at tt
+       (35.3 dB) exceeds the plan's 40 (README, loop table); model peaking not built (third issue)
    * - DR7
      - a re-timing lag window proportional to the period cannot hold over corners
      - high
@@ -142,7 +142,7 @@ margin or a figure of the plan; **low** costs time or a record.
      - medium
      - 1/8 mirrors at L = 1 um, cancellation devices 12u/4u
      - notch_flo_mm (CI: leak_dbv and floor_margin_db); ``dcore_bb`` with CI's samples; ``mm_range``
-     - open: the leak is -48.7 to -51.3 dBV, 4.9-5.4 dB above the residual, against 15 dB
+     - open: the leak is -48.6 to -51.4 dBV, 3.6-7.5 dB above the residual, against 15 dB
        below (pending leak-mm; it is I_e / G_dn whatever L is); per-pair DC error
        (``dcore_bb``, CI's samples): pairs 0-3 referred to iout: sample 1 -6.3 / -2.5 / +5.9
        / +2.2 uA, sample 2 +1.1 / -3.3 / +5.1 / +3.2 uA, sample 3 +0.2 / -1.6 / +11.6 / +9.5
@@ -159,7 +159,7 @@ margin or a figure of the plan; **low** costs time or a record.
      - upmix with source followers, degenerated PMOS cells and x-sinks; tia x2 (more gain after
        upmix); more loop gain
      - ``blocker`` (tt)
-     - open: the small tone loses 1.26 dB at tt (first circuit 2.4; limit 1), depth 27.6 dB
+     - open: the small tone loses 1.24 dB at tt (first circuit 2.4; limit 1), depth 27.6 dB
        at that level; four attempts in *Design failures met*, corners issue 8 and 9 (pending
        blocker-tt)
    * - DR19

@@ -52,71 +52,75 @@ extracted core stays on the pending list (dcore-layout). CI (`.ci/run`) prints t
 
 | row | limit | figure | from | state |
 |---|---|---|---|---|
-| notch_flo: fLO notch, every corner | >= 18 dB | tt 35.6, ss_hot 31.1, ss_cold 27.8, ff_cold 32.3 dB | schematic, run B | met on the schematic (3 dB kept for extraction: >= 21) |
-| notch_flo_typ: fLO notch at tt | >= 18 dB | 35.6 dB | schematic, run B | met on the schematic |
-| notch_flo_mm: fLO notch, CI's 3 mismatch samples | >= 18 dB | 33.4, 36.1, 38.6 dB | schematic, run B | met on the schematic; the leak is listed (leak-mm) |
-| notch_3flo: 3fLO notch at tt | >= 10 dB | 16.9 dB (ROT3 = 2) | schematic, run B | met on the schematic |
-| notch_3flo_stretch | >= 15 dB (stretch) | 16.9 dB | schematic, run B | met on the schematic |
-| power at tt | <= 72 mW | 46.9 mW (ss_hot 39.5, ss_cold 36.5, ff_cold 55.5) | schematic, run B | met |
-| gain_40m_typ: gain at fLO +- 40 MHz, tt | >= 10 dB | 16.9 dB (fLO - 40 MHz; + 40 MHz 17.4) | schematic, run C | met |
-| pm_amp_a | >= 45 deg | tt 105.3, ss_hot 100.8, ss_cold 98.6, ff_cold 107.7 | schematic, run C | met |
-| pm_tia | >= 45 deg | tt 79.8, ss_hot 79.4, ss_cold 79.4, ff_cold 59.3 | schematic, run C | met |
-| pm_cmfb | >= 45 deg | tt 90.9, ss_hot 90.6, ss_cold 90.0, ff_cold 92.2 | schematic, run C | met |
-| startup | <= 2000 ns | tt 1304, ss_hot 1881, ss_cold 1597, ff_cold 1028 ns | schematic, run D | met |
+| notch_flo: fLO notch, every corner | >= 18 dB | tt 35.4, ss_hot 30.8, ss_cold 27.9, ff_cold 32.4 dB | schematic, run G | met on the schematic (3 dB kept for extraction: >= 21) |
+| notch_flo_typ: fLO notch at tt | >= 18 dB | 35.4 dB | schematic, run G | met on the schematic |
+| notch_flo_mm: fLO notch, CI's 3 mismatch samples | >= 18 dB | 35.8, 34.9, 36.9 dB | schematic, run G | met on the schematic; the leak is listed (leak-mm) |
+| notch_3flo: 3fLO notch at tt | >= 10 dB | 16.9 dB (ROT3 = 2) | schematic, run G | met on the schematic |
+| notch_3flo_stretch | >= 15 dB (stretch) | 16.9 dB | schematic, run G | met on the schematic |
+| power at tt | <= 72 mW | 47.0 mW (ss_hot 39.5, ss_cold 36.5, ff_cold 55.5) | schematic, run G | met |
+| gain_40m_typ: gain at fLO +- 40 MHz, tt | >= 10 dB | 16.9 dB (fLO - 40 MHz; + 40 MHz 17.4) | schematic, run G | met |
+| pm_amp_a | >= 45 deg | tt 105.3, ss_hot 100.8, ss_cold 98.6, ff_cold 107.7 | schematic, run G | met |
+| pm_tia | >= 45 deg | tt 79.8, ss_hot 79.4, ss_cold 79.4, ff_cold 59.3 | schematic, run G | met |
+| pm_cmfb | >= 45 deg | tt 90.9, ss_hot 90.6, ss_cold 90.0, ff_cold 92.2 | schematic, run G | met |
+| startup | <= 2000 ns | tt 1302, ss_hot 1878, ss_cold 1597, ff_cold 1028 ns | schematic, run G | met |
 | gain_40m, peaking, blocker_loss, loop_pm, folding | model rows | - | model | pending: the model is not built (third issue) |
 | folding_stretch, model_notch_typ; goal model_agreement_db | stretch, goal | - | model | not built (third issue) |
 | clkgen_bench: failed checks | 0 | 0 | Icarus, RTL and gate level | met |
 | clkgen_reset: unknown outputs after reset | 0 | 0 | Icarus, RTL and gate level | met |
 | flow_drc, flow_setup, flow_hold | 0, >= 0, >= 0 | - | OpenROAD flow | pending: not built |
-| retime_margin (project's own row, DR7) | >= 100 ps | tt 190.7, ss_hot 134.2, ss_cold 138.4, ff_cold 123.6 ps | schematic, run E | met |
+| retime_margin (project's own row, DR7) | >= 100 ps | tt 190.7, ss_hot 134.2, ss_cold 138.4, ff_cold 123.6 ps | schematic, runs E and G | met |
 
-Runs (all `signoff sim signoff/rodeo.toml ... --schematic` on 2026-12-21, this circuit, with other
-runs sharing the machine): **B** `notch notch3 -j 8` (the four corners, CI's three samples and
-notch3 at tt); **C** `stab --corner tt,ss_hot,ss_cold,ff_cold` and `gain40 --corner tt`; **D**
-`startup --corner tt,ss_hot,ss_cold,ff_cold`; **E** `clk_margin` at the four corners (the clock
-generator of this circuit with the up lines' tapered drivers, every line loaded as the schematic
-loads it, 2026-12-21). Faults: the model's swapped k and N and the clock
+Run **G**: the clean-clone `bash .ci/run` of this circuit (commit 91aa40a, 2026-12-21, empty HOME,
+alone on the machine): SIGNOFF OPEN (13 of 21 spec rows passed, every other on `signoff/pending`),
+27 min, exit 0; every whole-circuit figure below that names run G comes from its reports. Earlier
+runs, on the circuit before the up lines' drivers changed (2b4f447; the analog blocks are the same):
+**B** `notch notch3 -j 8` (the four corners, CI's three samples and notch3 at tt); **C** `stab` at
+the four corners and `gain40 --corner tt`; **D** `startup` at the four corners; the clean-clone CI
+runs of 962ef45 (40 min) and 992b742 (32 min), which printed run B's, C's and D's figures. **E**
+`clk_margin` at the four corners on this circuit (every line loaded as the schematic loads it,
+`signoff sim ... --schematic`, 2026-12-21). Faults: the model's swapped k and N and the clock
 generator's wrong mode-1 step are both caught (CI).
-The clean-clone `.ci/run` of this circuit (commit 962ef45, 2026-12-21, empty HOME) printed the
-same figures at every row and corner: SIGNOFF OPEN (13 of 21 spec rows passed, every other on
-`signoff/pending`), 40 min with the block runs of this issue beside it, exit 0; again on 992b742
-(the records on top), alone on the machine: the same, 32 min.
 
-## Whole loop per corner (schematic, run B)
+## Whole loop per corner (schematic, run G)
 
 From the notch benches: the complex loop gain at fLO as the whole circuit closes it, L = off /
 (on - leak) - 1 (images included; 0 deg is negative feedback), the canceler-off gain from the
 source's EMF to the output at fLO (off window), and the closed-loop time constant (per-LO-period
-fit of the residual after the tone starts). The issue asks L >= 26 dB at every corner.
+fit of the residual after the tone starts, run B). The issue asks L >= 26 dB at every corner.
 
-| corner | L at fLO | canceler-off gain at fLO | tau | notch | power |
+| corner | L at fLO | canceler-off gain at fLO | tau (run B) | notch | power |
 |---|---|---|---|---|---|
-| tt | 35.5 dB at -53.5 deg | 14.6 dB | 17 ns | 35.6 dB | 46.9 mW |
-| ss_hot | 30.9 dB at -24.4 deg | 14.3 dB | 17 ns | 31.1 dB | 39.5 mW |
-| ss_cold | 27.5 dB at -23.7 deg | 15.2 dB | 25 ns | 27.8 dB | 36.5 mW |
-| ff_cold | 32.2 dB at -47.5 deg | 14.8 dB | 17 ns | 32.3 dB | 55.5 mW |
+| tt | 35.3 dB at -55.0 deg | 14.6 dB | 17 ns | 35.4 dB | 47.0 mW |
+| ss_hot | 30.6 dB at -26.8 deg | 14.3 dB | 17 ns | 30.8 dB | 39.5 mW |
+| ss_cold | 27.6 dB at -24.4 deg | 15.2 dB | 25 ns | 27.9 dB | 36.5 mW |
+| ff_cold | 32.3 dB at -47.7 deg | 14.8 dB | 17 ns | 32.4 dB | 55.5 mW |
 
-3fLO mode (tt, run B): L = 15.6 dB at +13.2 deg with ROT3 = 2, 16.9 dB notch, 5fLO spur -33.9 dBV
-(2.6 dB above the 3fLO residual). ROT3 from all eight (`make rot3_sweep`, tt, Z_b 2.0 kohm, the
+3fLO mode (tt, run G): L = 15.6 dB at +13.1 deg with ROT3 = 2, 16.9 dB notch, 5fLO spur 2.6 dB
+above the 3fLO residual. ROT3 from all eight (`make rot3_sweep`, tt, Z_b 2.0 kohm, the
 same windows but 64 ns earlier): 0: -11.1 dB, 1: refused (not stationary), 2: 16.7, 3: -13.8, 4:
-14.0, 5: refused, 6: -10.4, 7: 14.7 dB; ROT3 = 2 stays. The loop's phase at fLO, -24 to -54 deg,
+14.0, 5: refused, 6: -10.4, 7: 14.7 dB; ROT3 = 2 stays. The loop's phase at fLO, -24 to -55 deg,
 is beyond the plan's 15 deg (pending loop-phase); the RF path's own lag, from the block table, is
 -4.6 to -13.6 deg (0.2-0.6 ns; block table), within the issue's 15 deg.
 
-Under mismatch (run B, tt, CI's samples 1-3): notch 33.4 / 36.1 / 38.6 dB, the tone-free leak at fLO
--48.7 / -51.3 / -51.3 dBV, 5.0 / 4.9 / 5.4 dB above the residual (the issue asks 15 dB below:
-pending leak-mm). Per-pair bb DC error (`dcore_bb --samples 3`, tt, CI's samples), pairs 0-3
-referred to iout: sample 1 -6.3 / -2.5 / +5.9 / +2.2 uA, sample 2 +1.1 / -3.3 / +5.1 / +3.2 uA,
-sample 3 +0.2 / -1.6 / +11.6 / +9.5 uA (up to 25 mV across a pair); G_dn 3.37 / 3.04 / 3.08 mS.
+Under mismatch (run G, tt, CI's samples 1-3): notch 35.8 / 34.9 / 36.9 dB, the tone-free leak at fLO
+-48.6 / -51.3 / -51.4 dBV, 7.5 / 3.7 / 3.6 dB above the residual (the issue asks 15 dB below:
+pending leak-mm; run B, with the clock generator before this issue's last change, read 33.4 / 36.1 /
+38.6 dB and 5.0 / 4.9 / 5.4 dB). Per-pair bb DC error (`dcore_bb --samples 3`, tt, CI's samples),
+pairs 0-3 referred to iout: sample 1 -6.3 / -2.5 / +5.9 / +2.2 uA, sample 2 +1.1 / -3.3 / +5.1 /
++3.2 uA, sample 3 +0.2 / -1.6 / +11.6 / +9.5 uA (up to 25 mV across a pair); G_dn 3.37 / 3.04 / 3.08
+mS.
 
 ## Design-review runs (outside CI, schematic, this circuit)
 
+`signoff sim signoff/rodeo.toml BENCH --corner C --schematic` on 2026-12-21 after the up lines'
+driver change (91aa40a); mm_range and rot3_sweep are from the clock generator before it.
+
 | run | what | figure |
 |---|---|---|
-| `make blocker` (tt) | -15 dBm blocker at fLO, small tones at fLO -+ 37.5 MHz | loss 0.80 / 1.26 dB (25 / 100 MHz) against 1 dB: missed (pending blocker-tt); notch depth at that level 27.6 dB |
+| `make blocker` (tt) | -15 dBm blocker at fLO, small tones at fLO -+ 37.5 MHz | loss 1.24 dB (the larger of the two tones'; 0.80 / 1.26 dB at 25 / 100 MHz before the driver change) against 1 dB: missed (pending blocker-tt); notch depth at that level 27.6 dB |
 | `make gain40_ss_cold` | gain at fLO -+ 40 MHz, ss_cold | 16.2 dB at fLO - 40 MHz, 16.6 at + 40 MHz (the lower: 16.2) |
 | `make gain40_400` (tt) | gain at 10 and 90 MHz, 400 MHz clock | 17.3 dB at 90 MHz, 17.5 dB at 10 MHz (the lower: 17.3) |
-| `make notch3_400` (tt) | 3fLO notch, 400 MHz clock | 16.7 dB (ROT3 = 2; 5fLO spur 3.9 dB above the residual), against 10 + 3 dB of margin: met; at 500 MHz 16.9 dB (run B) |
+| `make notch3_400` (tt) | 3fLO notch, 400 MHz clock | 16.7 dB (ROT3 = 2; 5fLO spur 3.9 dB above the residual), against 10 + 3 dB of margin: met; at 500 MHz 16.9 dB (run G) |
 | `make dr2_cmstep` (tt) | 200 uA common-mode step at vout (DR2: settled in 100 ns) | step 3.9 mV, settles in 144 ns with 1.76 x overshoot: missed (pending dr2-cmstep) |
 | `make dr3_entoggle` (tt) | tone-free en toggle (DR3: DC < 2 mV, supply < 1 %) | en = 0 moves vout's DC 4.7 mV (back 0.9 mV), supply 0.2 %: missed (pending dr3-entoggle) |
 | `make mm_range` (tt, CI's samples 1-2, 2 us) | bb pair offsets the loop does not correct (second review, case 4) | largest pair offset 11.3-18.0 mV at 250 ns and 3.5-12.0 mV at 2 us over the two samples, inside the pairs' 10 % range of +-70 to +-90 mV (up_lin); pairs' common-mode spread 3.5-8.5 mV; leak at 2 us -51.3 to -48.6 dBV |
@@ -157,7 +161,7 @@ gm servo and the gm-referenced common gates: they hold gm, not current (DR22), a
 for the gm-setting units. The loop's delay: the RF path's own lag at fLO, the up path's (upmix and
 tia, 180 deg less its phase) plus fbgm into the vout node (rfpath), is -11.0 / -5.1 / -4.6 /
 -13.6 deg, 0.49 / 0.23 / 0.20 / 0.60 ns at fLO (dcore's Gm cells' own lag is not measured apart);
-the whole loop reads -54 / -24 / -24 / -47 deg (run B), so the rest sits in the down path.
+the whole loop reads -55 / -27 / -24 / -48 deg (run G), so the rest sits in the down path.
 
 
 ## Crossed corners (issue 2, outside CI)
@@ -188,7 +192,8 @@ but with rppd at bcs and ss_hot it draws 8.4 mA (tt 3.5): its current is the pri
 (DR22), noted here and not a row. The clock generator's margins (clk_margin, added to `make crossed`
 with its last change, runs of 2026-12-21) stay >= 119 ps at every crossing; with an inv_2 in the
 middle of the up lines' new driver, a decoder glitch on up2 and up6 in mode 1 reached 0.9 vdd at
-x_ss_cold_hv (read as -1608 ps), which the inv_1 there keeps under (*Design failures met*).
+x_ss_cold_hv (read as -1608 ps); with the inv_1 there it peaks at 0.67 vdd, in the half where the
+up lines' re-timing switches are off (*Design failures met*).
 
 ## Cost of a whole-circuit run (DR8)
 
@@ -197,12 +202,13 @@ x_ss_cold_hv (read as -1608 ps), which the inv_1 there keeps under (*Design fail
 | MOS of the flattened notch netlist (`make count`) | <= 1 400 | 1 463: clock generator 840, analog core 618 (upmix 251, dcore 155, bb 126, bias 29, tia 25, fbgm 17, amp_a 15), fsgen 5: over (pending cost-runtime) |
 | simulated time of a run | <= 500 ns | notch and notch3 480 ns; gain40 544 ns: over (its window holds whole periods of both tones after fs) |
 | one notch run | <= 15 min | 15.1-21.1 min in run B (8 runs at once on 8 cores, with other runs beside them); over (pending cost-runtime) |
-| the same under CI | <= 15 min | notch 19.2-25.5 min, notch3 24.1, gain40 20.6 min (first clean-clone CI run, 2026-12-21); 12.7-20.0 min in the second, alone on the machine: over (pending cost-runtime) |
+| the same under CI | <= 15 min | notch 10.7-17.1 min, notch3 15.5, gain40 16.6 min in run G (CI of 91aa40a, alone on the machine); 19.2-25.5 min in the first clean-clone CI run of 2026-12-21, with other runs beside it: over (pending cost-runtime) |
 
 Every notch, notch3 and gain40 run prints its own `run_minutes` (wall time from the deck written to
 its data written; `benches/dft.py`). The whole-circuit decks use trapezoidal integration, reltol
-1e-3 and KLU (*Design failures met*). The clean-clone CI runs took 40 and 32 min against the 30
-that CI aims at: nine whole-circuit runs of 480-544 ns share 8 cores (pending cost-runtime); the first
+1e-3 and KLU (*Design failures met*). The clean-clone CI runs took 40, 32 and 27 min (run G)
+against the 30 that CI aims at: nine whole-circuit runs of 480-544 ns share 8 cores (pending
+cost-runtime); the first
 circuit's runs were 368-448 ns and its CI 33 min.
 
 ## Where things are

@@ -110,7 +110,7 @@ fb, L fb is 17-45 MHz over the corners against the plan's 16 MHz (the closed loo
 Under a -15 dBm blocker at fLO the small tones 37.5 MHz away lose two parts: ~0.8 dB on both (A's
 and fbgm's compression) and ~0.45 dB more on the upper one, where the loop's shaping at that
 offset (its phase at fLO is -54 deg at tt) goes away as upmix clips and the loop's incremental
-gain falls: 1.26 dB in all (blocker, tt), against 1 dB. Three changes were run whole at tt:
+gain falls: 1.24-1.26 dB in all (blocker, tt), against 1 dB. Three changes were run whole at tt:
 fbgm at twice the width (1.13 dB; its lower output resistance cost 1.5 dB of gain), fbgm at twice
 the current (not run whole: Z_vout 70 -> 50 ohm would cost ~3 dB of canceler-off gain), and the
 tia's RF 0.94 -> 1.4 kohm with Z_b 2.2 -> 1.47 kohm, the same L on paper with bb's swing / 1.5:

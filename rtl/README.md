@@ -135,4 +135,5 @@ than the down ones and switch earlier.
    the up lines were fully on only 94 ps before ckp at ss_hot. Tried: inv_8 on the up lines (46
    ps: the nand3 again); inv_1, inv_2, inv_8 (134 ps, but a decoder glitch on up2/up6 in mode 1
    reached 0.9 vdd at ss, 1.32 V, -40 C). Fix: the up lines driven through inv_1, inv_1, inv_8
-   (+32 MOS): the small middle stage filters the glitch.
+   (+32 MOS): the small middle stage keeps the glitch at 0.67 vdd (up6, x_ss_cold_hv, in the ckn
+   half, while the ckp re-timing switches are off; waveforms of that run read in Python).
