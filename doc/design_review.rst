@@ -45,14 +45,14 @@ margin or a figure of the plan; **low** costs time or a record.
      - en shorts each bb pair while every phase runs
      - ``dr3_entoggle`` (tone-free en toggle, tt); the notch post's on-window halves
      - open: en = 0 moves vout's DC 4.7 mV against 2 (``dr3_entoggle``; supply 0.2 %, back
-       0.9 mV; pending dr3-entoggle); with the tone the on window's halves agree within 0.31
-       dB at every corner (run B)
+       0.9 mV; pending dr3-entoggle); with the tone the on window's halves agree within 0.32
+       dB at every corner (run G)
    * - DR4
      - start-up through 100 nF board capacitors takes 48-84 us
      - high
      - 1 nF board capacitors; fs shorts the bias resistors of the couplings that drive vout (DR23)
      - ``startup`` (CI, four corners: 200 ns ramp, every node against its solved operating point)
-     - met: 1304 / 1881 / 1597 / 1028 ns at tt / ss_hot / ss_cold / ff_cold (limit 2000)
+     - met: 1302 / 1878 / 1597 / 1028 ns at tt / ss_hot / ss_cold / ff_cold (limit 2000; run G)
    * - DR5
      - the token ring loses or doubles its token on a mode or rst_n edge
      - high
@@ -104,8 +104,8 @@ margin or a figure of the plan; **low** costs time or a record.
      - amp_a, the tia's amplifier and fbgm at reference-set currents (bias holds +6.0 / -3.8 %)
      - block table (README): ``bias_start``, ``amp_a``, ``tia_stab``, ``fbgm_lin`` at four
        corners; notch at four corners (CI)
-     - met: currents within +-25 % of tt (README, block table); notch_flo 27.8-35.6 dB at the
-       four corners (run B)
+     - met: currents within +-25 % of tt (README, block table); notch_flo 27.9-35.4 dB at the
+       four corners (run G)
    * - DR12
      - the constant-gm reference gives 0.6x its current at ss_cold; benches fed ideal sources
      - high
@@ -119,17 +119,17 @@ margin or a figure of the plan; **low** costs time or a record.
        ~3 MHz; the notch post refuses a window that is not stationary; windows after the tails
      - ``tests/test_dft.py`` (decaying offset, falling tone, drifting leak, unsettled off: all
        refused); notch and notch_flo_mm (CI)
-     - met: every notch window stationary at the four corners and CI's three samples (run B:
-       on-window halves within 0.31 dB, the leak's drift at most 0.061 of its figure)
+     - met: every notch window stationary at the four corners and CI's three samples (run G:
+       on-window halves within 0.32 dB, the leak's drift at most 0.086 of the residual)
    * - DR14
      - 3fLO: loop gain through 3fLO 2.2, 5fLO spur 6.5 dB above the residual
      - high
      - tia x2 with its own loop fast (RF CF set, ~700-800 MHz closed loop), a mode-1 5fLO cut;
        ROT3 chosen from all eight
      - ``make rot3_sweep`` (eight notch3 runs, tt); notch3 (CI) prints the 5fLO spur
-     - notch_3flo 16.9 dB with ROT3 = 2 (best of eight; run B), 16.7 dB at 400 MHz; total loop
+     - notch_3flo 16.9 dB with ROT3 = 2 (best of eight; run G), 16.7 dB at 400 MHz; total loop
        gain at 3fLO 15.6 dB (6.0) against the plan's 15 (23.5 dB): open (pending loop3-gain);
-       5fLO spur -33.9 dBV, 2.6 dB above the residual
+       5fLO spur 2.6 dB above the residual (run G)
    * - DR15
      - upmix unit g_uu halved by each cell's 655 ohm DC return
      - medium
@@ -167,7 +167,7 @@ margin or a figure of the plan; **low** costs time or a record.
      - high
      - NMOS gate on inp; only the PMOS gate AC-coupled; fs shorts its resistor and RF
      - ``rf_start``, ``startup``; ``gain40_400`` (10 MHz point, 400 MHz clock)
-     - met: startup (1028-1881 ns at the four corners); gain at 10 MHz with a 400 MHz clock
+     - met: startup (1028-1878 ns at the four corners, run G); gain at 10 MHz with a 400 MHz clock
        17.5 dB, at 90 MHz 17.3 (``gain40_400``)
    * - DR20
      - a slot rotation acts with the opposite sign on the image sideband
@@ -191,7 +191,7 @@ margin or a figure of the plan; **low** costs time or a record.
      - ``dcore_bb``, ``up_path`` at four corners; notch loop gain at four corners
      - partly: G_dn Z_b within -6.3 % (run F); upmix's g_uu not held (-30 / +25 %): the loop
        gain spreads
-       from 27.5 dB (ss_cold) to 35.5 dB (tt) (pending upmix-gm)
+       from 27.6 dB (ss_cold) to 35.3 dB (tt, run G) (pending upmix-gm)
    * - DR23
      - couplings of a few MHz on gates that drive vout add noise
      - medium
