@@ -38,45 +38,29 @@ xdut clk rst_n mode ckp ckn
 + rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7
 + up0 up1 up2 up3 up4 up5 up6 up7 un0 un1 un2 un3 un4 un5 un6 un7 rs_n vddc 0 clkgen
 
-* loads as the schematic has them, channels at 0.22 V: rp/rn lines dcore's 4 x 2.86 + 2 x 4 um of
-* switch gate and 35 fF of wire; up/un lines upmix's 6 x 4 + 2 x 1.6 um and 45 fF; ckp, ckn dcore's
-* 38.9 um and upmix's 89.6 um and 130 fF; rs_n 32 um and 20 fF (more than fsgen's one gate)
+* loads: dcore itself on rp/rn and its part of ckp/ckn (the drawn core where the configuration has
+* its layout), on its own bias with its channels near vx; up/un lines upmix's 6 x 4 + 2 x 1.6 um and
+* 45 fF; ckp, ckn also upmix's 89.6 um and 100 fF; rs_n 32 um and 20 fF (more than fsgen's one gate)
 .subckt lline g vch
 xm vch g vch 0 sg13_lv_nmos w=32u l=0.13u ng=8
 xw g 0 cparasitic c=20f
-.ends
-.subckt lrp g vch
-xm vch g vch 0 sg13_lv_nmos w=19.4u l=0.13u ng=6
-xw g 0 cparasitic c=35f
 .ends
 .subckt lup g vch
 xm vch g vch 0 sg13_lv_nmos w=27.2u l=0.13u ng=8
 xw g 0 cparasitic c=45f
 .ends
 .subckt lck g vch
-xm vch g vch 0 sg13_lv_nmos w=128.5u l=0.13u ng=32
-xw g 0 cparasitic c=130f
+xm vch g vch 0 sg13_lv_nmos w=89.6u l=0.13u ng=24
+xw g 0 cparasitic c=100f
 .ends
 xlckp ckp vch lck
 xlckn ckn vch lck
-* rs_n: the fast-settle timer's switch gate (cells/fsgen) and wire
 xlrs rs_n vch lline
-xlrp0 rp0 vch lrp
-xlrp1 rp1 vch lrp
-xlrp2 rp2 vch lrp
-xlrp3 rp3 vch lrp
-xlrp4 rp4 vch lrp
-xlrp5 rp5 vch lrp
-xlrp6 rp6 vch lrp
-xlrp7 rp7 vch lrp
-xlrn0 rn0 vch lrp
-xlrn1 rn1 vch lrp
-xlrn2 rn2 vch lrp
-xlrn3 rn3 vch lrp
-xlrn4 rn4 vch lrp
-xlrn5 rn5 vch lrp
-xlrn6 rn6 vch lrp
-xlrn7 rn7 vch lrp
+xdc outp outn vch vch vch vch vch vch vch vch ckp ckn rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7
++ rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 ibdc vch vdd 0 dcore
+voutp outp 0 0.6
+voutn outn 0 0.6
+iibdc vdd ibdc 20u
 xlup0 up0 vch lup
 xlup1 up1 vch lup
 xlup2 up2 vch lup

@@ -23,12 +23,12 @@ xmpc pc pc vdd vdd sg13_lv_pmos w=16u l=1u ng=4             ; its mirror
 xmpc2 vbn pc vdd vdd sg13_lv_pmos w=16u l=1u ng=4           ; current into xmd: sets vbn
 xrkn vbn vss vss rhigh w=0.5u l=33.8u b=0                   ; 100 kohm: vbn never floats (xmd off at .op)
 * ---- replicas: 16 units each, gates 12 mV either side of the buses' bias, through 16 units' switches ----
-xrnp rp nh vss vss sg13_lv_nmos w=288u l=0.13u ng=144       ; = 16 units: Vth mismatch / 12 mV ~ 4 % (DR22)
+xrnp rp nh vss vss sg13_lv_nmos w=288u l=0.13u ng=160       ; = 16 units: Vth mismatch / 12 mV ~ 4 % (DR22)
 xrpp rp ph vdd vdd sg13_lv_pmos w=112u l=0.13u ng=32
 xrtp ap vdd rp vss sg13_lv_nmos w=18.24u l=0.13u ng=8       ; re-timing switch of 16 units, on
 xrsp zp vdd ap vss sg13_lv_nmos w=9.12u l=0.13u ng=4        ; steering switch of 16 units, on
 xrzp zp sp vss rppd w=8u l=0.69u b=0                        ; 31 ohm: bb's CG input for 16 units
-xrnm rm nl vss vss sg13_lv_nmos w=288u l=0.13u ng=144
+xrnm rm nl vss vss sg13_lv_nmos w=288u l=0.13u ng=160
 xrpm rm pl vdd vdd sg13_lv_pmos w=112u l=0.13u ng=32
 xrtm am vdd rm vss sg13_lv_nmos w=18.24u l=0.13u ng=8
 xrsm zm vdd am vss sg13_lv_nmos w=9.12u l=0.13u ng=4
@@ -63,40 +63,9 @@ xcpp gpp outp cap_cmim w=36.5u l=36.5u                      ; 2 pF against 17 x 
 xcpn gpn outn cap_cmim w=36.5u l=36.5u
 xrbpp gpp vbp vss rppd w=0.5u l=48.4u b=0                   ; 25 kohm: ~ 3 MHz
 xrbpn gpn vbp vss rppd w=0.5u l=48.4u b=0
-* ---- wire loads (array ~ 150 um wide, ~ 0.2 fF/um) ----
-xcw_gnp gnp vss cparasitic c=30f
-xcw_gnn gnn vss cparasitic c=30f
-xcw_gpp gpp vss cparasitic c=30f
-xcw_gpn gpn vss cparasitic c=30f
-xcw_io0 iout0 vss cparasitic c=40f
-xcw_io1 iout1 vss cparasitic c=40f
-xcw_io2 iout2 vss cparasitic c=40f
-xcw_io3 iout3 vss cparasitic c=40f
-xcw_io4 iout4 vss cparasitic c=40f
-xcw_io5 iout5 vss cparasitic c=40f
-xcw_io6 iout6 vss cparasitic c=40f
-xcw_io7 iout7 vss cparasitic c=40f
-xcw_ckp ckp vss cparasitic c=30f
-xcw_ckn ckn vss cparasitic c=30f
-xcw_rp0 rp0 vss cparasitic c=20f
-xcw_rp1 rp1 vss cparasitic c=20f
-xcw_rp2 rp2 vss cparasitic c=20f
-xcw_rp3 rp3 vss cparasitic c=20f
-xcw_rp4 rp4 vss cparasitic c=20f
-xcw_rp5 rp5 vss cparasitic c=20f
-xcw_rp6 rp6 vss cparasitic c=20f
-xcw_rp7 rp7 vss cparasitic c=20f
-xcw_rn0 rn0 vss cparasitic c=20f
-xcw_rn1 rn1 vss cparasitic c=20f
-xcw_rn2 rn2 vss cparasitic c=20f
-xcw_rn3 rn3 vss cparasitic c=20f
-xcw_rn4 rn4 vss cparasitic c=20f
-xcw_rn5 rn5 vss cparasitic c=20f
-xcw_rn6 rn6 vss cparasitic c=20f
-xcw_rn7 rn7 vss cparasitic c=20f
 * ---- Gm cells and switch bank: XGN/XGP Gm devices, XRTP/XRTN re-timing (gates ckp/ckn),
 * ---- cell 1: 5a on outp (5 units) ----
-xgn1 x1 gnp vss vss sg13_lv_nmos w=90u l=0.13u ng=45        ; 18u/0.13u a unit, ~ 46 uA tt, gm/ID ~ 18
+xgn1 x1 gnp vss vss sg13_lv_nmos w=90u l=0.13u ng=50        ; 18u/0.13u a unit as two 9u halves (common centroid), ~ 46 uA tt, gm/ID ~ 18
 xgp1 x1 gpp vdd vdd sg13_lv_pmos w=35u l=0.13u ng=10         ; 7u/0.13u a unit, I_p = I_n at vx (servo)
 xrtp1 a1 ckp x1 vss sg13_lv_nmos w=5.72u l=0.13u ng=3       ; re-timing, W per unit 1.14u
 xrtn1 b1 ckn x1 vss sg13_lv_nmos w=5.72u l=0.13u ng=3
@@ -117,8 +86,9 @@ xsn15 iout5 rn6 b1 vss sg13_lv_nmos w=2.86u l=0.13u ng=2
 xsn16 iout6 rn7 b1 vss sg13_lv_nmos w=2.86u l=0.13u ng=2
 xsn17 iout7 rn0 b1 vss sg13_lv_nmos w=2.86u l=0.13u ng=2
 * ---- cell 2: 7 on outp (7 units) ----
-xgn2 x2 gnp vss vss sg13_lv_nmos w=126u l=0.13u ng=63
+xgn2 x2 gnp vss vss sg13_lv_nmos w=126u l=0.13u ng=70
 xgp2 x2 gpp vdd vdd sg13_lv_pmos w=49u l=0.13u ng=14
+xcb2 x2 vss cap_cmim w=3.55u l=3.55u                         ; ballast: x2's wiring 7/5 of a 5-unit cell's (drawn)
 xrtp2 a2 ckp x2 vss sg13_lv_nmos w=8u l=0.13u ng=4
 xrtn2 b2 ckn x2 vss sg13_lv_nmos w=8u l=0.13u ng=4
 xsp20 iout0 rp2 a2 vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -138,7 +108,7 @@ xsn25 iout5 rn7 b2 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xsn26 iout6 rn0 b2 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xsn27 iout7 rn1 b2 vss sg13_lv_nmos w=4u l=0.13u ng=2
 * ---- cell 3: 5b on outp (5 units) ----
-xgn3 x3 gnp vss vss sg13_lv_nmos w=90u l=0.13u ng=45
+xgn3 x3 gnp vss vss sg13_lv_nmos w=90u l=0.13u ng=50
 xgp3 x3 gpp vdd vdd sg13_lv_pmos w=35u l=0.13u ng=10
 xrtp3 a3 ckp x3 vss sg13_lv_nmos w=5.72u l=0.13u ng=3
 xrtn3 b3 ckn x3 vss sg13_lv_nmos w=5.72u l=0.13u ng=3
@@ -159,7 +129,7 @@ xsn35 iout5 rn0 b3 vss sg13_lv_nmos w=2.86u l=0.13u ng=2
 xsn36 iout6 rn1 b3 vss sg13_lv_nmos w=2.86u l=0.13u ng=2
 xsn37 iout7 rn2 b3 vss sg13_lv_nmos w=2.86u l=0.13u ng=2
 * ---- cell 5: 5a on outn (5 units) ----
-xgn5 x5 gnn vss vss sg13_lv_nmos w=90u l=0.13u ng=45
+xgn5 x5 gnn vss vss sg13_lv_nmos w=90u l=0.13u ng=50
 xgp5 x5 gpn vdd vdd sg13_lv_pmos w=35u l=0.13u ng=10
 xrtp5 a5 ckp x5 vss sg13_lv_nmos w=5.72u l=0.13u ng=3
 xrtn5 b5 ckn x5 vss sg13_lv_nmos w=5.72u l=0.13u ng=3
@@ -180,8 +150,9 @@ xsn55 iout5 rn2 b5 vss sg13_lv_nmos w=2.86u l=0.13u ng=2
 xsn56 iout6 rn3 b5 vss sg13_lv_nmos w=2.86u l=0.13u ng=2
 xsn57 iout7 rn4 b5 vss sg13_lv_nmos w=2.86u l=0.13u ng=2
 * ---- cell 6: 7 on outn (7 units) ----
-xgn6 x6 gnn vss vss sg13_lv_nmos w=126u l=0.13u ng=63
+xgn6 x6 gnn vss vss sg13_lv_nmos w=126u l=0.13u ng=70
 xgp6 x6 gpn vdd vdd sg13_lv_pmos w=49u l=0.13u ng=14
+xcb6 x6 vss cap_cmim w=3.55u l=3.55u
 xrtp6 a6 ckp x6 vss sg13_lv_nmos w=8u l=0.13u ng=4
 xrtn6 b6 ckn x6 vss sg13_lv_nmos w=8u l=0.13u ng=4
 xsp60 iout0 rp6 a6 vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -201,7 +172,7 @@ xsn65 iout5 rn3 b6 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xsn66 iout6 rn4 b6 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xsn67 iout7 rn5 b6 vss sg13_lv_nmos w=4u l=0.13u ng=2
 * ---- cell 7: 5b on outn (5 units) ----
-xgn7 x7 gnn vss vss sg13_lv_nmos w=90u l=0.13u ng=45
+xgn7 x7 gnn vss vss sg13_lv_nmos w=90u l=0.13u ng=50
 xgp7 x7 gpn vdd vdd sg13_lv_pmos w=35u l=0.13u ng=10
 xrtp7 a7 ckp x7 vss sg13_lv_nmos w=5.72u l=0.13u ng=3
 xrtn7 b7 ckn x7 vss sg13_lv_nmos w=5.72u l=0.13u ng=3

@@ -107,12 +107,12 @@ module clkgen #(
     else if (clk_l) begin rcn = d;    ucn = u;    end
 
   // ---------------------------------------------------------------------------------------------
-  // Decoders, active low, and the line drivers (kit inverters, instantiated). rp/rn: dcore's
-  // 19.4 um of switch gate + 35 fF of wire, sg13g2_inv_4 (an inv_8 loads the decoder's nand3
-  // more than it gains). up/un: upmix's 27.2 um + 45 fF; the un lines (from the latches) keep
-  // inv_4, the up lines' inv_4 left 94 ps of DR7 margin at ss_hot: three inverters (1, 1, 8),
-  // the middle one small so that the decoder's glitches at a code change stay under 0.9 vdd
-  // (with inv_2 there, a 110 ps glitch on up2 and up6 reached it in mode 1 at ss, 1.32 V, -40 C).
+  // Decoders, active low, and the line drivers (kit inverters, instantiated). rp/rn: the drawn
+  // dcore's 19.4 um of switch gate + 41-61 fF of extracted wire; up/un: upmix's 27.2 um + 45 fF.
+  // rn, un (from the latches): sg13g2_inv_4. rp, up: three inverters (1, 1, 8): an inv_4 left
+  // 83 ps (rp, extracted core) and 94 ps (up) of DR7 margin at ss_hot; the middle stage small so
+  // that the decoder's glitches at a code change stay under 0.9 vdd (with inv_2 there, a 110 ps
+  // glitch on up2 and up6 reached it in mode 1 at ss, 1.32 V, -40 C).
   // ---------------------------------------------------------------------------------------------
   logic [7:0] rp_b, rn_b, up_b, un_b;
   clkgen_dec3 u_dec_rp (.c(d),   .y_b(rp_b));
@@ -121,10 +121,12 @@ module clkgen #(
   clkgen_dec3 u_dec_un (.c(ucn), .y_b(un_b));
 
   for (genvar i = 0; i < 8; i++) begin : g_drv
-    (* keep *) sg13g2_inv_4 u_rp (.Y(rp[i]), .A(rp_b[i]));
     (* keep *) sg13g2_inv_4 u_rn (.Y(rn[i]), .A(rn_b[i]));
     (* keep *) sg13g2_inv_4 u_un (.Y(un[i]), .A(un_b[i]));
-    logic up_1, up_2;  // the up driver's inner nodes
+    logic rp_1, rp_2, up_1, up_2;  // the rp and up drivers' inner nodes
+    (* keep *) sg13g2_inv_1 u_rp1 (.Y(rp_1), .A(rp_b[i]));
+    (* keep *) sg13g2_inv_1 u_rp2 (.Y(rp_2), .A(rp_1));
+    (* keep *) sg13g2_inv_8 u_rp (.Y(rp[i]), .A(rp_2));
     (* keep *) sg13g2_inv_1 u_up1 (.Y(up_1), .A(up_b[i]));
     (* keep *) sg13g2_inv_1 u_up2 (.Y(up_2), .A(up_1));
     (* keep *) sg13g2_inv_8 u_up (.Y(up[i]), .A(up_2));

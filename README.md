@@ -7,9 +7,10 @@ the band around k·fLO down to baseband, low-passes it, brings it back up and su
 output as a current, so a blocker at fLO = fclk/8 (mode 0) or 3fLO (mode 1) is cancelled while the
 rest of the band passes. Both mixers are re-timed AFS harmonic-rejection mixers with 5:7:5 weights,
 and an 8-phase clock generator in SystemVerilog on sg13g2_stdcell sets the mode by the order of its
-phases; fclk runs from 400 to 500 MHz. This is the second cut, on the schematic: every block as
-hand-written transistor schematics (no block is drawn yet), the clock generator as its synthesised
-netlist of kit cells, all simulated as transistors.
+phases; fclk runs from 400 to 500 MHz. This is the third cut: the down-converter's core (dcore) is
+drawn in common centroid by a KLayout script and simulated from its extraction; every other block
+is a hand-written transistor schematic, the clock generator its synthesised netlist of kit cells,
+all simulated as transistors.
 
 ```
  EMF ─25Ω─┐                          outp/outn (IP output, 250 fF a side next stage)
@@ -34,13 +35,16 @@ On a machine with the tools below, from a clone:
     make notch     # the main job: the whole canceler's fLO notch at typical; prints rej_db
     make test      # the tests (.ci/run calls this): model, post scripts, clock generator sweep
 
-Both do all set-up (they install the Python package the tests import and build the clock
-generator's netlist). `make signoff` runs the whole sign-off; `bash .ci/run` is CI.
+Both do all set-up (they install the Python package the tests import, build the clock
+generator's netlist, draw dcore and extract it). `make signoff` runs the whole sign-off; `bash
+.ci/run` is CI.
 
 Tools the project needs, as installed on this machine: `signoff` (the project's sign-off: its last
 line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failure is on
-`signoff/pending`), ngspice 45 with the kit's OSDI models, Yosys with read_slang, Icarus Verilog,
-Python 3 with pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
+`signoff/pending`; it also runs Magic and Netgen for dcore's extraction and LVS), ngspice 45 with
+the kit's OSDI models, Yosys with read_slang, Icarus Verilog, Python 3 with pytest, the klayout
+Python module (`$PYTHON_EXE`, for the kit's PCells), and the IHP SG13G2 kit under `$PDK_ROOT`
+(ihp-sg13g2).
 
 ## Results
 
@@ -216,11 +220,12 @@ circuit's runs were 368-448 ns and its CI 33 min.
 | path | what |
 |---|---|
 | `cells/` | one block a file (hand-written SPICE): `amp_a`, `dcore`, `bb`, `upmix`, `tia`, `fbgm`, `bias`, `fsgen`; `rodeo_core` and `rodeo_top` are wiring that the benches include |
+| `layout/` | `dcore.py`, dcore's layout script (KLayout, the kit's PCells; `make layout` writes build/layout/dcore.gds), and `extract.toml`, the configuration its extraction uses |
 | `rtl/` | the clock generator (`clkgen.sv`), its Yosys script and netlist converter (`rtl/README.md`) |
 | `benches/` | plain ngspice decks: whole-circuit `notch`, `notch3`, `gain40`, `stab`, `startup` and the design-review runs; block benches; `crossed.toml`; post scripts `dft.py` (coherent DFT, stationarity), `stab.py`, `settle.py` |
 | `model/htm.py` | the harmonic transfer matrix: LO amplitudes, loop sums, rejection, both sidebands |
 | `sizing/` | the gm/ID sweep (`gmid.py`) and its tables (generated, committed) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`rodeo.toml`, the whole IP; `dcore.toml`, the drawn core), the locked limits and the pending list |
 | `tests/` | pytest tests, the clock generator's benches, test cases, planted faults |
-| `scripts/` | MOS count, the ROT3 sweep |
-| `doc/` | the review table (`design_review.rst`), design failures (`failures.md`), the design note of the corners issue (`design_note.md`) |
+| `scripts/` | MOS count, the ROT3 sweep, `pex_merge.py` (the extracted core's parallel fingers merged for the benches), `layout_png.py` (generates doc/dcore_layout.png: `make png`) |
+| `doc/` | the review table (`design_review.rst`), design failures (`failures.md`), the design note (`design_note.md`), the layout's picture (`dcore_layout.png`, generated) |

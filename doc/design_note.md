@@ -133,3 +133,42 @@ dBV: 5 dB above it, not the 15 dB below that the issue asks. Getting there by ma
 needs I_e below ~0.9 uA (about 40 times the matched devices' area); the rejection itself is read
 with the leak subtracted and is met (33-39 dB on CI's samples). Listed (pending leak-mm).
 
+
+## The drawn core (dcore layout; DR17)
+`layout/dcore.py` reads cells/dcore.spice and draws it with the kit's PCells: devices in rows, one
+M3 track per net in each channel, M2 drops, M4 trunks, ports labelled on M4. Figures: extracted
+netlist (`make layout`), `signoff run signoff/dcore.toml` and `signoff sim signoff/rodeo.toml
+dcore_k3`, 2026-12-21.
+- Array: 4 x 17 slots of half units (NMOS 9u/0.13u in five 1.8 um fingers, PMOS 3.5u/0.13u), each
+  cell's half units in point-symmetric pairs (r, c) ~ (3-r, 16-c), so every cell's centroid is the
+  array's centre; a dummy at each row end, taps at symmetric columns (LU.a/b: 20 um). Each slot
+  row is an NMOS row and a PMOS row on one channel (drops down and up; the PMOS half unit 4.0 um
+  along the slot so that no two drops share an x). The schematic says the same (xgn ng = 50 / 70,
+  the replicas xrnp/xrnm in 1.8 um fingers too); the replicas sit in the bias rows, not in the
+  array: their match to the units rests on the same device and fingers, gradients across the
+  ~200 um between them are not covered (DR22).
+- Switches: each cell's re-timing pair amid its 16 steering switches, a row a cell, centred under
+  the array: a/b nets local and alike (16-20 fF); ckp/ckn, rp/rn and iout on trunks.
+- x nodes: the 5:7:5 weights need every cell's x-node time constant alike; its switches scale as
+  1/units, so the x node's capacitance must scale as units. Wiring that did not (one track a
+  channel a net, whatever the cell's size; trunks of different lengths and neighbours) took the
+  third-harmonic rejection from 56.5 dB (schematic) to 36.0 dB (first layout; *Design failures
+  met*, drawn core). Now: array-wide tracks 0.9 um apart, in the mirrored rows in mirrored order,
+  each row's own nets nearest it; x and gate-bus trunks beside the array, of one length, with no
+  trunk beside them: x wiring 169-174 fF on the 5-unit cells, 220-222 fF on the 7-unit cells
+  with an 18.9 fF MIM ballast (xcb2, xcb6): 7/5 of a 5-unit cell's. Gate buses 206.5 / 207.0 fF
+  (gnp / gnn), 170.7 / 178.1 fF (gpp / gpn).
+- hr3 (dcore alone, extracted): 43.6 / 43.4 / 41.2 / 43.6 dB at tt / ss_hot / ss_cold / ff_cold.
+  5:7:5 alone limits it to 47.8 dB (7/5 against sqrt 2, square slots); the schematic read 56.5 dB
+  without the ballast and 49.3 dB with it, above that limit, so some cancellation was at work
+  there that was not traced. Runs that isolated the wiring's part (an earlier layout, 2026-12-21, extracted, tt):
+  no wiring at all 39.1 dB, x wiring only 40.9, a/b only 36.2 (re-timing then in a row of its
+  own, a/b 17-57 fF), all 29.7 dB.
+- Down gain through 3fLO in mode 1 (dcore_k3, tt): 2.41 mS at -6.6 deg extracted, 2.52 mS at
+  -14.5 deg schematic; with 1.8x the x wiring (the first layouts) it read +2.7 deg.
+- Magic extracts every finger (1 251 MOS); `scripts/pex_merge.py` merges parallel fingers into
+  the schematic's 155 MOS (w summed, ng counted, ad/as/pd/ps summed) and drops shorted dummies,
+  for the benches; signoff checks that this netlist matches the schematic and holds Magic's
+  capacitance.
+- Each rppd's poly piece between body and head comes out as a floating net (Rfloat, 1e15 ohm):
+  Magic's reading of the kit's PCell, LVS-clean; left.

@@ -197,3 +197,37 @@ block's list.
    and read as -1608 ps, the small middle stage keeps it under):
    190.7 / 134.2 / 138.4 / 123.6 ps at tt / ss_hot / ss_cold / ff_cold (clk_margin, schematic,
    2026-12-21), clock generator 840 MOS.
+
+## Drawn core (lead, dcore layout issue)
+
+Figures: extracted dcore (`make layout`; `signoff sim signoff/dcore.toml dcore_hr3`, or the whole
+circuit through signoff/rodeo.toml), 2026-12-21.
+
+1. **First DRC of the layout script.** Symptom: M1.d / M3.d / M4.d (via pads of 0.29 um under the
+   minimum area), LU.a/b (taps only at the row ends, 100 um apart), M3.b (notches between pads of
+   0.29 um on 0.2 um tracks), off-grid M3 (track ends at half-grid centres). Fix: M1 pads 0.31 um,
+   stacked pads 0.4 um, every wire as wide as its pads (0.29 um), tracks at least 0.6 um long,
+   taps every 16 um and devices in pieces of at most ~16 um, all coordinates on the 5 nm grid.
+2. **Third-harmonic rejection 36.0 dB on the first extracted core** (hr3 row; schematic 56.5 dB).
+   Cause: x-node wiring 216-286 fF, not in proportion to the cells' 5 / 7 units (per unit 39.8-40.9
+   fF on the 7-unit cells, 43.2-51.2 on the 5-unit ones): the tracks' neighbours and spans and the
+   trunks' lengths (to each cell's switch row) differed by cell. A schematic with those capacitors read 40.2 dB, with them in
+   proportion 52.8 dB. Fix: see 3 and the design note ("The drawn core").
+3. **hr3 27.6-29.7 dB with the re-timing switches in a row of their own.** Cause: the a/b nets
+   then ran from that row to each cell's steering row, 17 to 57 fF by cell. Fix: each cell's
+   re-timing pair amid its steering row (a/b 16-20 fF); then x trunks of one length beside the
+   array with no trunk beside them (neighbouring trunks had put 37 fF more on some x nets),
+   array-wide tracks 0.9 um apart and mirrored in the mirrored rows, NMOS and PMOS rows on one
+   channel (half the x tracks), and an 18.9 fF MIM ballast on the 7-unit cells' x nodes: x
+   wiring 169-174 / 220-222 fF, hr3 43.6 dB at tt and >= 41.2 dB at the four corners (39.9 dB
+   with 307-321 / 377-380 fF and a 63 fF ballast).
+4. **A small MIM's top plate unconnected (LVS).** Symptom: the 6.5 um ballast's top plate
+   matched no net; at 3.55 um also TM1.b. Cause: the PCell draws TopMetal1 0.1 um (6.5 um MIM)
+   to 0.515 um (3.55 um) inside a small MIM and around a large one, so the tab stopped short; the
+   instance was also off the 5 nm grid. Fix: the tab reaches 1 um (or half the MIM) into the
+   plate, a small MIM's tab at its middle and the bottom plate's stack at its corner, every
+   instance on the grid.
+5. **retime_margin 83.3 ps at ss_hot with the extracted core** (clk_margin, mp_before; 134.2 ps
+   with the schematic's estimated loads). Cause: rp lines carry 41-61 fF of extracted wire against
+   the 35 fF estimated, on an inv_4. Fix: the rp lines' driver as the up lines' (inv_1, inv_1,
+   inv_8): 132.7 ps at ss_hot (clock generator 872 MOS).
