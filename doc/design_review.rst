@@ -4,10 +4,12 @@ Design review table
 The project's one review table: every finding of *Design review of the plan* (DR1-DR10), of its
 review of the first circuit (DR11-DR18) and of the fixes (DR19-DR23), and the four cases of the
 second review of the plan. Each row gives the failing case, its severity, the fix (or the reason
-for none), the test or run that covers it, and its state after the corners issue. Figures are from
-the schematic (no block is drawn yet); runs are ``signoff sim signoff/rodeo.toml BENCH --corner C``
-of 2026-12-21 on the circuit of the corners issue unless the row says otherwise, and the README
-names each. "CI" means the row runs in ``.ci/run`` at every corner it names.
+for none), the test or run that covers it, and its state after the dcore layout issue. Whole-circuit
+figures are given extracted (dcore drawn and extracted, the rest schematic: run H, the clean-clone
+CI of b037ff4) and schematic (run G, the CI of 91aa40a, the circuit before the drawn core); block
+figures are schematic from ``signoff sim signoff/rodeo.toml BENCH --corner C`` of 2026-12-21 on the
+corners issue's circuit unless the row says otherwise. The README names each run. "CI" means the
+row runs in ``.ci/run`` at every corner it names.
 
 Severity: **high** stops the notch or a locked row at some corner; **medium** costs a locked row's
 margin or a figure of the plan; **low** costs time or a record.
@@ -44,15 +46,16 @@ margin or a figure of the plan; **low** costs time or a record.
      - high
      - en shorts each bb pair while every phase runs
      - ``dr3_entoggle`` (tone-free en toggle, tt); the notch post's on-window halves
-     - open: en = 0 moves vout's DC 4.7 mV against 2 (``dr3_entoggle``; supply 0.2 %, back
-       0.9 mV; pending dr3-entoggle); with the tone the on window's halves agree within 0.32
-       dB at every corner (run G)
+     - open: en = 0 moves vout's DC 4.7 mV against 2 (``dr3_entoggle``, schematic; supply 0.2 %,
+       back 0.9 mV; pending dr3-entoggle); with the tone the on window's halves agree within 0.44
+       dB at every corner (run H; run G 0.32 dB)
    * - DR4
      - start-up through 100 nF board capacitors takes 48-84 us
      - high
      - 1 nF board capacitors; fs shorts the bias resistors of the couplings that drive vout (DR23)
      - ``startup`` (CI, four corners: 200 ns ramp, every node against its solved operating point)
-     - met: 1302 / 1878 / 1597 / 1028 ns at tt / ss_hot / ss_cold / ff_cold (limit 2000; run G)
+     - met: 1293 / 1863 / 1580 / 1028 ns at tt / ss_hot / ss_cold / ff_cold (limit 2000; run H,
+       extracted); run G 1302 / 1878 / 1597 / 1028 ns
    * - DR5
      - the token ring loses or doubles its token on a mode or rst_n edge
      - high
@@ -66,22 +69,25 @@ margin or a figure of the plan; **low** costs time or a record.
      - gm-holding units (DR22); L0 and phase per corner recorded
      - notch runs at four corners (loop gain and phase at fLO); ``gain40`` (CI, tt);
        ``gain40_ss_cold``; ``gain40_400``
-     - open: the whole loop's phase at fLO is -24 to -55 deg against the plan's 15, and L at tt
-       (35.3 dB) exceeds the plan's 40 (README, loop table); model peaking not built (third issue)
+     - open: the whole loop's phase at fLO is -11 to -46 deg (run H; run G -24 to -55) against
+       the plan's 15, and L at tt (37.9 dB; run G 35.3) exceeds the plan's 40 (README, loop
+       table); model peaking not built (third issue)
    * - DR7
      - a re-timing lag window proportional to the period cannot hold over corners
      - high
      - absolute margins of >= 100 ps at the switch pins
-     - ``clk_margin`` (CI, four corners; own row retime_margin), with the schematic's loads on
-       every line since the corners issue (*Design failures met*, corners issue 10)
-     - met: 190.7 / 134.2 / 138.4 / 123.6 ps (tt / ss_hot / ss_cold / ff_cold)
+     - ``clk_margin`` (CI, four corners; own row retime_margin): dcore's lines loaded by the
+       extracted dcore itself, upmix's by its schematic's gate widths and wire estimates
+     - met: 237.0 / 132.7 / 136.6 / 152.8 ps (tt / ss_hot / ss_cold / ff_cold, run H) with the rp
+       lines' new drivers (an inv_4 read 83.3 ps at ss_hot on the extracted lines); run G
+       (estimated loads) 190.7 / 134.2 / 138.4 / 123.6 ps; x_ss_cold_hv 225.1 ps
    * - DR8
      - device count and run time over budget
      - low
      - lean clock generator; whole-circuit decks with trapezoidal integration, reltol 1e-3, KLU
      - ``make count``; each whole-circuit run prints run_minutes
-     - open: 1 463 MOS against 1 400; a notch run takes 15-21 min with the machine full
-       (pending cost-runtime)
+     - open: 1 495 MOS against 1 400 (the rp drivers +32); a notch run takes 11.2-16.9 min in
+       run H (CI 34 min), 15-21 min with the machine full (pending cost-runtime)
    * - DR9
      - Gm-cell DC into iout steps per slot: CGs cut off or their Zin swings
      - high
@@ -104,8 +110,8 @@ margin or a figure of the plan; **low** costs time or a record.
      - amp_a, the tia's amplifier and fbgm at reference-set currents (bias holds +6.0 / -3.8 %)
      - block table (README): ``bias_start``, ``amp_a``, ``tia_stab``, ``fbgm_lin`` at four
        corners; notch at four corners (CI)
-     - met: currents within +-25 % of tt (README, block table); notch_flo 27.9-35.4 dB at the
-       four corners (run G)
+     - met: currents within +-25 % of tt (README, block table); notch_flo 28.9-38.0 dB at the
+       four corners (run H, extracted; run G 27.9-35.4 dB)
    * - DR12
      - the constant-gm reference gives 0.6x its current at ss_cold; benches fed ideal sources
      - high
@@ -119,17 +125,19 @@ margin or a figure of the plan; **low** costs time or a record.
        ~3 MHz; the notch post refuses a window that is not stationary; windows after the tails
      - ``tests/test_dft.py`` (decaying offset, falling tone, drifting leak, unsettled off: all
        refused); notch and notch_flo_mm (CI)
-     - met: every notch window stationary at the four corners and CI's three samples (run G:
-       on-window halves within 0.32 dB, the leak's drift at most 0.086 of the residual)
+     - met: every notch window stationary at the four corners and CI's three samples (run H:
+       on-window halves within 0.44 dB, at ss_cold, and notch3's 0.45 dB, against 0.5; run G
+       0.32 dB); an earlier drawn core's notch3 was refused at 0.74 dB (*Design failures met*)
    * - DR14
      - 3fLO: loop gain through 3fLO 2.2, 5fLO spur 6.5 dB above the residual
      - high
      - tia x2 with its own loop fast (RF CF set, ~700-800 MHz closed loop), a mode-1 5fLO cut;
        ROT3 chosen from all eight
      - ``make rot3_sweep`` (eight notch3 runs, tt); notch3 (CI) prints the 5fLO spur
-     - notch_3flo 16.9 dB with ROT3 = 2 (best of eight; run G), 16.7 dB at 400 MHz; total loop
-       gain at 3fLO 15.6 dB (6.0) against the plan's 15 (23.5 dB): open (pending loop3-gain);
-       5fLO spur 2.6 dB above the residual (run G)
+     - notch_3flo 16.9 dB with ROT3 = 2 (run H, extracted; run G 16.9, best of eight on the
+       schematic), 16.7 dB at 400 MHz (schematic); total loop gain at 3fLO 15.5 dB at -1.5 deg
+       (run H; run G 15.6 dB at +13.1 deg) against the plan's 15 (23.5 dB): open (pending
+       loop3-gain); 5fLO spur 2.5 dB above the residual (run H)
    * - DR15
      - upmix unit g_uu halved by each cell's 655 ohm DC return
      - medium
@@ -142,7 +150,8 @@ margin or a figure of the plan; **low** costs time or a record.
      - medium
      - 1/8 mirrors at L = 1 um, cancellation devices 12u/4u
      - notch_flo_mm (CI: leak_dbv and floor_margin_db); ``dcore_bb`` with CI's samples; ``mm_range``
-     - open: the leak is -48.6 to -51.4 dBV, 3.6-7.5 dB above the residual, against 15 dB
+     - open: the leak is -58.9 / -57.8 / -50.7 dBV on CI's samples, 5.7 dB below to 3.6 dB above
+       the residual (run H, extracted; run G -48.6 to -51.4 dBV, 3.6-7.5 dB above), against 15 dB
        below (pending leak-mm; it is I_e / G_dn whatever L is); per-pair DC error
        (``dcore_bb``, CI's samples): pairs 0-3 referred to iout: sample 1 -6.3 / -2.5 / +5.9
        / +2.2 uA, sample 2 +1.1 / -3.3 / +5.1 / +3.2 uA, sample 3 +0.2 / -1.6 / +11.6 / +9.5
@@ -150,25 +159,32 @@ margin or a figure of the plan; **low** costs time or a record.
    * - DR17
      - wire loads of dcore's x and a/b nets in a common-centroid array
      - medium
-     - none here: the layout is the next issue
-     - extracted dcore in the whole-circuit benches; clk_margin with extracted loads
-     - not built (pending dcore-layout)
+     - dcore drawn (``layout/dcore.py``): each cell's re-timing pair amid its steering switches,
+       a row a cell, centred under the array (a/b 16-20 fF); x nodes wired in proportion to the
+       cells' units (169-174 / 220-222 fF with an 18.9 fF ballast on the 7-unit cells) so that
+       the 5:7:5 weights keep their phase; the rp lines driven as the up lines (they carry 42-61
+       fF of extracted wire)
+     - ``signoff run signoff/dcore.toml`` (CI: DRC, LVS, extraction, hr3 at four corners, the
+       layout fault); the extracted dcore in every whole-circuit bench and in ``clk_margin``
+       (CI, run H)
+     - met: DRC zero, LVS match, hr3 41.2-43.6 dB (first layout 36.0), retime_margin >= 132.7
+       ps, notch_flo >= 28.9 dB, notch_3flo 16.9 dB (run H)
    * - DR18
      - a -15 dBm blocker costs the small tone 2.4 dB; upmix compresses
      - high
      - upmix with source followers, degenerated PMOS cells and x-sinks; tia x2 (more gain after
        upmix); more loop gain
      - ``blocker`` (tt)
-     - open: the small tone loses 1.24 dB at tt (first circuit 2.4; limit 1), depth 27.6 dB
-       at that level; four attempts in *Design failures met*, corners issue 8 and 9 (pending
-       blocker-tt)
+     - open: the small tone loses 1.28 dB at tt with the extracted core (schematic 1.24; first
+       circuit 2.4; limit 1), depth 27.3 dB at that level (schematic 27.6); four attempts in
+       *Design failures met*, corners issue 8 and 9 (pending blocker-tt)
    * - DR19
      - split AC-coupled gates on amp_a leave inp's DC to RF (1.2 us)
      - high
      - NMOS gate on inp; only the PMOS gate AC-coupled; fs shorts its resistor and RF
      - ``rf_start``, ``startup``; ``gain40_400`` (10 MHz point, 400 MHz clock)
-     - met: startup (1028-1878 ns at the four corners, run G); gain at 10 MHz with a 400 MHz clock
-       17.5 dB, at 90 MHz 17.3 (``gain40_400``)
+     - met: startup (1028-1863 ns at the four corners, run H; run G 1028-1878 ns); gain at 10 MHz
+       with a 400 MHz clock 17.5 dB, at 90 MHz 17.3 (``gain40_400``, schematic)
    * - DR20
      - a slot rotation acts with the opposite sign on the image sideband
      - high
@@ -190,8 +206,9 @@ margin or a figure of the plan; **low** costs time or a record.
      - dcore's gm servo against rppd; bb's CGs hold gm
      - ``dcore_bb``, ``up_path`` at four corners; notch loop gain at four corners
      - partly: G_dn Z_b within -6.3 % (run F); upmix's g_uu not held (-30 / +25 %): the loop
-       gain spreads
-       from 27.6 dB (ss_cold) to 35.3 dB (tt, run G) (pending upmix-gm)
+       gain spreads from 28.6 dB (ss_cold) to 37.9 dB (tt, run H; run G 27.6-35.3 dB) (pending
+       upmix-gm); the servo's replicas are drawn in the bias rows, not in the array: gradients
+       between them and the units are not covered by the layout
    * - DR23
      - couplings of a few MHz on gates that drive vout add noise
      - medium
@@ -216,7 +233,8 @@ margin or a figure of the plan; **low** costs time or a record.
      - high
      - clk_margin as a row (retime_margin); flow constraints later
      - ``clk_margin`` (CI)
-     - met on the schematic; flow constraints not built (pending flow_setup)
+     - met with the extracted dcore on its lines (run H, >= 132.7 ps); flow constraints not
+       built (pending flow_setup)
    * - case 4
      - the notch measured before the baseband offsets settle
      - high

@@ -81,7 +81,9 @@ def read_spice(path, name):
         elif t[0].lower() == '.ends':
             inside = False
         elif inside and t[0][0] in 'xX':
-            model = next(i for i, x in enumerate(t) if x in MODELS)
+            model = next((i for i, x in enumerate(t) if x in MODELS), None)
+            if model is None:
+                sys.exit('layout: %s: %s has no model that the script draws (%s)' % (path, t[0], ', '.join(MODELS)))
             par = {k: v for k, v in (x.split('=') for x in t[model + 1:])}
             dev[t[0].lower()] = (t[model], t[1:model], par)
             body.append(t[0].lower())

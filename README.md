@@ -49,79 +49,106 @@ Python module (`$PYTHON_EXE`, for the kit's PCells), and the IHP SG13G2 kit unde
 ## Results
 
 Every locked row of *rodeo-null: specification* (the lock, `signoff/rodeo.limits.toml`), with the
-figure, where it comes from and the run that made it. "Schematic" = transistor schematics of every
-block, the clock generator as kit cells; nothing is extracted yet (the drawn core is the next
-issue), so the rows that ask for the extracted core are held to the schematic here and the
-extracted core stays on the pending list (dcore-layout). CI (`.ci/run`) prints the same rows.
+figure, where it comes from and the run that made it. "Extracted" = transistors with dcore drawn and
+extracted (Magic, through signoff), every other block its schematic and the clock generator as kit
+cells: this is what CI (`.ci/run`) signs off. "Schematic" = the same with dcore's schematic, from
+run G of the circuit before this issue (91aa40a: dcore with estimated wire loads, 2 um unit fingers,
+no ballast; rp lines on an inv_4); the schematic of this commit was not run whole.
 
-| row | limit | figure | from | state |
+| row | limit | extracted (run H) | schematic (run G) | state |
 |---|---|---|---|---|
-| notch_flo: fLO notch, every corner | >= 18 dB | tt 35.4, ss_hot 30.8, ss_cold 27.9, ff_cold 32.4 dB | schematic, run G | met on the schematic (3 dB kept for extraction: >= 21) |
-| notch_flo_typ: fLO notch at tt | >= 18 dB | 35.4 dB | schematic, run G | met on the schematic |
-| notch_flo_mm: fLO notch, CI's 3 mismatch samples | >= 18 dB | 35.8, 34.9, 36.9 dB | schematic, run G | met on the schematic; the leak is listed (leak-mm) |
-| notch_3flo: 3fLO notch at tt | >= 10 dB | 16.9 dB (ROT3 = 2) | schematic, run G | met on the schematic |
-| notch_3flo_stretch | >= 15 dB (stretch) | 16.9 dB | schematic, run G | met on the schematic |
-| power at tt | <= 72 mW | 47.0 mW (ss_hot 39.5, ss_cold 36.5, ff_cold 55.5) | schematic, run G | met |
-| gain_40m_typ: gain at fLO +- 40 MHz, tt | >= 10 dB | 16.9 dB (fLO - 40 MHz; + 40 MHz 17.4) | schematic, run G | met |
-| pm_amp_a | >= 45 deg | tt 105.3, ss_hot 100.8, ss_cold 98.6, ff_cold 107.7 | schematic, run G | met |
-| pm_tia | >= 45 deg | tt 79.8, ss_hot 79.4, ss_cold 79.4, ff_cold 59.3 | schematic, run G | met |
-| pm_cmfb | >= 45 deg | tt 90.9, ss_hot 90.6, ss_cold 90.0, ff_cold 92.2 | schematic, run G | met |
-| startup | <= 2000 ns | tt 1302, ss_hot 1878, ss_cold 1597, ff_cold 1028 ns | schematic, run G | met |
-| gain_40m, peaking, blocker_loss, loop_pm, folding | model rows | - | model | pending: the model is not built (third issue) |
-| folding_stretch, model_notch_typ; goal model_agreement_db | stretch, goal | - | model | not built (third issue) |
-| clkgen_bench: failed checks | 0 | 0 | Icarus, RTL and gate level | met |
-| clkgen_reset: unknown outputs after reset | 0 | 0 | Icarus, RTL and gate level | met |
-| flow_drc, flow_setup, flow_hold | 0, >= 0, >= 0 | - | OpenROAD flow | pending: not built |
-| retime_margin (project's own row, DR7) | >= 100 ps | tt 190.7, ss_hot 134.2, ss_cold 138.4, ff_cold 123.6 ps | schematic, runs E and G | met |
+| notch_flo: fLO notch, every corner | >= 18 dB | tt 38.0, ss_hot 33.6, ss_cold 28.9, ff_cold 32.8 dB | 35.4, 30.8, 27.9, 32.4 dB | met, >= 10.9 dB of margin |
+| notch_flo_typ: fLO notch at tt | >= 18 dB | 38.0 dB | 35.4 dB | met |
+| notch_flo_mm: fLO notch, CI's 3 mismatch samples | >= 18 dB | 35.3, 37.5, 37.0 dB | 35.8, 34.9, 36.9 dB | met; the leak is listed (leak-mm) |
+| notch_3flo: 3fLO notch at tt | >= 10 dB | 16.9 dB (ROT3 = 2) | 16.9 dB | met |
+| notch_3flo_stretch | >= 15 dB (stretch) | 16.9 dB | 16.9 dB | met |
+| power at tt | <= 72 mW | 47.1 mW (ss_hot 39.6, ss_cold 36.7, ff_cold 55.6) | 47.0 mW | met |
+| gain_40m_typ: gain at fLO +- 40 MHz, tt | >= 10 dB | 16.9 dB (fLO - 40 MHz; + 40 MHz 17.6) | 16.9 dB | met |
+| pm_amp_a | >= 45 deg | tt 105.3, ss_hot 100.8, ss_cold 98.6, ff_cold 107.7 | the same | met |
+| pm_tia | >= 45 deg | tt 79.9, ss_hot 79.3, ss_cold 79.1, ff_cold 60.2 | 79.8, 79.4, 79.4, 59.3 | met |
+| pm_cmfb | >= 45 deg | tt 90.9, ss_hot 90.6, ss_cold 89.9, ff_cold 92.2 | 90.9, 90.6, 90.0, 92.2 | met |
+| startup | <= 2000 ns | tt 1293, ss_hot 1863, ss_cold 1580, ff_cold 1028 ns | 1302, 1878, 1597, 1028 ns | met |
+| gain_40m, peaking, blocker_loss, loop_pm, folding | model rows | - | - | pending: the model is not built (third issue) |
+| folding_stretch, model_notch_typ; goal model_agreement_db | stretch, goal | - | - | not built (third issue) |
+| clkgen_bench: failed checks | 0 | 0 (Icarus, RTL and gate level) | 0 | met |
+| clkgen_reset: unknown outputs after reset | 0 | 0 (Icarus, RTL and gate level) | 0 | met |
+| flow_drc, flow_setup, flow_hold | 0, >= 0, >= 0 | - | - | pending: not built |
+| retime_margin (project's own row, DR7) | >= 100 ps | tt 237.0, ss_hot 132.7, ss_cold 136.6, ff_cold 152.8 ps (dcore's lines loaded by the extracted dcore) | 190.7, 134.2, 138.4, 123.6 ps (estimated loads, inv_4 on rp) | met |
+| dcore alone: hr3 (signoff/dcore.toml, own row) | >= 38 dB | tt 43.6, ss_hot 43.4, ss_cold 41.2, ff_cold 43.6 dB | tt 49.3 dB (this commit's schematic, `signoff sim ... --schematic`) | met; DRC, LVS, extraction and the layout fault pass: SIGNOFF PASS |
 
-Run **G**: the clean-clone `bash .ci/run` of this circuit (commit 91aa40a, 2026-12-21, empty HOME,
-alone on the machine): SIGNOFF OPEN (13 of 21 spec rows passed, every other on `signoff/pending`),
-27 min, exit 0; every whole-circuit figure below that names run G comes from its reports. Earlier
-runs, on the circuit before the up lines' drivers changed (2b4f447; the analog blocks are the same):
-**B** `notch notch3 -j 8` (the four corners, CI's three samples and notch3 at tt); **C** `stab` at
-the four corners and `gain40 --corner tt`; **D** `startup` at the four corners; the clean-clone CI
-runs of 962ef45 (40 min) and 992b742 (32 min), which printed run B's, C's and D's figures. **E**
-`clk_margin` at the four corners on this circuit (every line loaded as the schematic loads it,
-`signoff sim ... --schematic`, 2026-12-21). Faults: the model's swapped k and N and the clock
-generator's wrong mode-1 step are both caught (CI).
+Run **H**: the clean-clone `bash .ci/run` of this circuit (commit b037ff4, 2026-12-21, empty HOME,
+alone on the machine): `signoff/dcore.toml` SIGNOFF PASS, `signoff/rodeo.toml` SIGNOFF OPEN (13 of
+21 spec rows passed, every other on `signoff/pending`), 34 min, exit 0; every figure that names run
+H comes from its reports. Run **G**: the clean-clone CI of 91aa40a (the circuit before this issue),
+27 min; earlier runs B-F are named where they are quoted. The window checks held in run H with
+the least margin at ss_cold (notch: halves 0.44 dB) and in notch3 (0.45 dB), against the post's
+0.5 dB. Faults: the model's swapped k and N, the clock generator's wrong mode-1 step and dcore's
+swapped gate buses (caught by LVS) are all caught (CI).
 
-## Whole loop per corner (schematic, run G)
+## dcore drawn (signoff/dcore.toml)
+
+![dcore layout](doc/dcore_layout.png)
+
+`layout/dcore.py` draws cells/dcore.spice with the kit's PCells (`make layout`): the 34 Gm units as
+68 half units in a 4 x 17 common-centroid array (point-symmetric pairs, dummies at the row ends,
+symmetric taps), each cell's re-timing pair amid its steering switches (a row a cell, centred under
+the array), then the gm servo, resistors and MIM capacitors; one M3 track a net in each channel,
+M2 drops, M4 trunks. 181 x 533 um (96 692 um2 by signoff's area figure, mostly the 8 / 4 /
+2 pF MIMs). DRC zero (the kit's KLayout deck; density and antennas not run), LVS match (173 devices
+and 32 ports, parallel fingers merged), Magic's extraction 4.8 pF of wiring, 1 251 fingers merged
+into the schematic's 155 MOS for the benches (`scripts/pex_merge.py`). The x nodes are wired in
+proportion to each cell's units (169-174 fF on the 5-unit cells, 220-222 fF plus an 18.9 fF MIM
+ballast on the 7-unit ones) so the 5:7:5 weights keep their phase: the down-conversion's third
+harmonic rejection on dcore alone (`dcore_hr3`, ideal phases, 500 MHz) is 41.2-43.6 dB extracted
+at the four corners (5:7:5 alone: 47.8 dB); the first layout, wired otherwise, read 36.0 dB
+(*Design failures met*, drawn core; *Design note*, "The drawn core"). The planted fault
+(tests/faults/dcore_gate_swap.patch: two half units on each other's gate bus) is caught by LVS.
+
+## Whole loop per corner (extracted, run H)
 
 From the notch benches: the complex loop gain at fLO as the whole circuit closes it, L = off /
 (on - leak) - 1 (images included; 0 deg is negative feedback), the canceler-off gain from the
 source's EMF to the output at fLO (off window), and the closed-loop time constant (per-LO-period
-fit of the residual after the tone starts, run B). The issue asks L >= 26 dB at every corner.
+fit of the residual after the tone starts, run B, schematic). The corners issue asked L >= 26 dB
+at every corner.
 
-| corner | L at fLO | canceler-off gain at fLO | tau (run B) | notch | power |
-|---|---|---|---|---|---|
-| tt | 35.3 dB at -55.0 deg | 14.6 dB | 17 ns | 35.4 dB | 47.0 mW |
-| ss_hot | 30.6 dB at -26.8 deg | 14.3 dB | 17 ns | 30.8 dB | 39.5 mW |
-| ss_cold | 27.6 dB at -24.4 deg | 15.2 dB | 25 ns | 27.9 dB | 36.5 mW |
-| ff_cold | 32.3 dB at -47.7 deg | 14.8 dB | 17 ns | 32.4 dB | 55.5 mW |
+| corner | L at fLO (run H) | L, schematic (run G) | canceler-off gain at fLO | tau (run B) | notch | power |
+|---|---|---|---|---|---|---|
+| tt | 37.9 dB at -45.9 deg | 35.3 dB at -55.0 deg | 14.5 dB | 17 ns | 38.0 dB | 47.1 mW |
+| ss_hot | 33.4 dB at -11.1 deg | 30.6 dB at -26.8 deg | 14.3 dB | 17 ns | 33.6 dB | 39.6 mW |
+| ss_cold | 28.6 dB at -13.2 deg | 27.6 dB at -24.4 deg | 15.2 dB | 25 ns | 28.9 dB | 36.7 mW |
+| ff_cold | 32.7 dB at -43.4 deg | 32.3 dB at -47.7 deg | 14.8 dB | 17 ns | 32.8 dB | 55.6 mW |
 
-3fLO mode (tt, run G): L = 15.6 dB at +13.1 deg with ROT3 = 2, 16.9 dB notch, 5fLO spur 2.6 dB
-above the 3fLO residual. ROT3 from all eight (`make rot3_sweep`, tt, Z_b 2.0 kohm, the
-same windows but 64 ns earlier): 0: -11.1 dB, 1: refused (not stationary), 2: 16.7, 3: -13.8, 4:
-14.0, 5: refused, 6: -10.4, 7: 14.7 dB; ROT3 = 2 stays. The loop's phase at fLO, -24 to -55 deg,
-is beyond the plan's 15 deg (pending loop-phase); the RF path's own lag, from the block table, is
--4.6 to -13.6 deg (0.2-0.6 ns; block table), within the issue's 15 deg.
+3fLO mode (tt, run H, extracted): L = 15.5 dB at -1.5 deg with ROT3 = 2 (run G, schematic: 15.6 dB
+at +13.1 deg), 16.9 dB notch, 5fLO spur 2.5 dB above the 3fLO residual. Down gain through 3fLO
+(dcore_k3, tt): 2.41 mS at -6.6 deg extracted, 2.52 mS at -14.5 deg on this commit's schematic.
+ROT3 from all eight (`make rot3_sweep`, tt, schematic, on the
+circuit of the corners issue with Z_b 2.0 kohm, the same windows but 64 ns earlier; not rerun on
+the extracted core): 0: -11.1 dB, 1: refused (not stationary), 2: 16.7, 3: -13.8, 4: 14.0, 5:
+refused, 6: -10.4, 7: 14.7 dB; ROT3 = 2 stays. The loop's phase at fLO, -11 to -46 deg extracted
+(-24 to -55 deg schematic), is beyond the plan's 15 deg (pending loop-phase); the RF path's own
+lag, from the block table, is -4.6 to -13.6 deg (0.2-0.6 ns; block table), within the issue's 15
+deg.
 
-Under mismatch (run G, tt, CI's samples 1-3): notch 35.8 / 34.9 / 36.9 dB, the tone-free leak at fLO
--48.6 / -51.3 / -51.4 dBV, 7.5 / 3.7 / 3.6 dB above the residual (the issue asks 15 dB below:
-pending leak-mm; run B, with the clock generator before this issue's last change, read 33.4 / 36.1 /
-38.6 dB and 5.0 / 4.9 / 5.4 dB). Per-pair bb DC error (`dcore_bb --samples 3`, tt, CI's samples),
+Under mismatch (run H, extracted, tt, CI's samples 1-3): notch 35.3 / 37.5 / 37.0 dB, the tone-free
+leak at fLO -58.9 / -57.8 / -50.7 dBV: 5.7 dB below, 0.1 and 3.6 dB above the residual (the
+specification's check asks 15 dB below: pending leak-mm; run G, schematic: 35.8 / 34.9 / 36.9 dB,
+leak 7.5 / 3.7 / 3.6 dB above). The extracted netlist names and orders dcore's devices otherwise,
+so the same seeds need not draw the same mismatch for them. Per-pair bb DC error (`dcore_bb --samples 3`, tt, CI's samples),
 pairs 0-3 referred to iout: sample 1 -6.3 / -2.5 / +5.9 / +2.2 uA, sample 2 +1.1 / -3.3 / +5.1 /
 +3.2 uA, sample 3 +0.2 / -1.6 / +11.6 / +9.5 uA (up to 25 mV across a pair); G_dn 3.37 / 3.04 / 3.08
 mS.
 
-## Design-review runs (outside CI, schematic, this circuit)
+## Design-review runs (outside CI)
 
-`signoff sim signoff/rodeo.toml BENCH --corner C --schematic` on 2026-12-21 after the up lines'
-driver change (91aa40a); mm_range and rot3_sweep are from the clock generator before it.
+`signoff sim signoff/rodeo.toml BENCH --corner C --schematic` on 2026-12-21 on the circuit before
+the drawn core (91aa40a), schematic; mm_range and rot3_sweep are from the clock generator before
+that. Only the rows marked extracted were run again on the drawn core.
 
 | run | what | figure |
 |---|---|---|
 | `make blocker` (tt) | -15 dBm blocker at fLO, small tones at fLO -+ 37.5 MHz | loss 1.24 dB (the larger of the two tones'; 0.80 / 1.26 dB at 25 / 100 MHz before the driver change) against 1 dB: missed (pending blocker-tt); notch depth at that level 27.6 dB |
+| `make blocker` (tt), **extracted** (this commit, 2026-12-21) | the same | loss 1.28 dB against 1 dB: missed (pending blocker-tt); notch depth at that level 27.3 dB; 16.0 min |
 | `make gain40_ss_cold` | gain at fLO -+ 40 MHz, ss_cold | 16.2 dB at fLO - 40 MHz, 16.6 at + 40 MHz (the lower: 16.2) |
 | `make gain40_400` (tt) | gain at 10 and 90 MHz, 400 MHz clock | 17.3 dB at 90 MHz, 17.5 dB at 10 MHz (the lower: 17.3) |
 | `make notch3_400` (tt) | 3fLO notch, 400 MHz clock | 16.7 dB (ROT3 = 2; 5fLO spur 3.9 dB above the residual), against 10 + 3 dB of margin: met; at 500 MHz 16.9 dB (run G) |
@@ -134,7 +161,9 @@ driver change (91aa40a); mm_range and rot3_sweep are from the clock generator be
 
 Each block's bench fed from the bias block, at the four locked corners (tt / ss_hot / ss_cold /
 ff_cold). Run **F**: `signoff sim signoff/rodeo.toml bias_start amp_a fbgm_lin rfpath tia_stab
-up_path up_path3 dcore_bb up_lin --corner tt,ss_hot,ss_cold,ff_cold --schematic` (2026-12-21).
+up_path up_path3 dcore_bb up_lin --corner tt,ss_hot,ss_cold,ff_cold --schematic` (2026-12-21), on
+the corners issue's circuit (dcore with estimated wire loads and 2 um unit fingers; not rerun on
+the drawn core, whose own figures are in the section above).
 Currents stay within +-25 % of tt except where the row says so.
 
 | block (bench) | figure | tt | ss_hot | ss_cold | ff_cold |
@@ -174,7 +203,9 @@ the whole loop reads -55 / -27 / -24 / -48 deg (run G), so the rest sits in the 
 specification*'s ranges (benches/crossed.toml): x_ss_cold_hv (ss, 1.32 V, -40 C), x_ff_hot_lv
 (ff, 1.08 V, 105 C), x_ss_hot_bcs and x_ss_cold_bcs (ss with res and cap bcs), x_ff_cold_wcs (ff
 with res and cap wcs). Runs of 2026-12-21 (`make crossed`; dcore_bb again on
-this circuit's bb, `signoff sim benches/crossed.toml dcore_bb --corner ...`):
+the corners issue's bb, `signoff sim benches/crossed.toml dcore_bb --corner ...`), schematic, on
+the circuit before the drawn core; of the drawn core's changes only clk_margin at x_ss_cold_hv
+(where a decoder glitch once showed) was run again:
 
 | bench | x_ss_cold_hv | x_ff_hot_lv | x_ss_hot_bcs | x_ss_cold_bcs | x_ff_cold_wcs |
 |---|---|---|---|---|---|
@@ -185,7 +216,8 @@ this circuit's bb, `signoff sim benches/crossed.toml dcore_bb --corner ...`):
 | tia_stab: zt at fLO (ohm, deg), phase at 3fLO (deg), pm (deg) | 864, -7.5, -19.7, 77 | 706, -6.8, -18.1, 81 | 696, -6.8, -18.1, 79 | 695, -7.1, -18.1, 77 | 863, -7.8, -20.0, 80 |
 | up_path: g_uu (mS), up-path gain (dB) | 0.47, 15.1 | 0.30, **9.3** | 0.32, **9.9** | 0.42, 12.0 | 0.49, 15.4 |
 | dcore_bb: G_dn (mS), Z_b (ohm), fb (MHz), dcore / bb current (mA), CG Zin (ohm) | 2.90, 2470, 0.68, 2.3 / 3.9, 80 | 3.22, 1823, 0.96, 6.4 / 6.7, 78 | 2.91, 2019, 0.92, **8.4** / 5.8, 85 | 2.99, 2089, 0.90, 4.1 / 3.7, 87 | 2.94, 2290, 0.69, 2.4 / 4.7, 76 |
-| clk_margin: smallest re-timing margin (ps), every line as the schematic loads it | 181.7 | 184.0 | 143.9 | 147.1 | 119.2 |
+| clk_margin: smallest re-timing margin (ps), every line as the schematic loads it (before this issue) | 181.7 | 184.0 | 143.9 | 147.1 | 119.2 |
+| clk_margin with the extracted dcore on its lines and the rp drivers of this issue | 225.1 | not run | not run | not run | not run |
 
 What failed: nothing stops working at a crossing (every reference starts, every loop keeps >= 76
 deg). Two figures miss: fbgm's sink 1 dB point is 4.6 mA at x_ff_hot_lv against the plan's 5.4
@@ -203,17 +235,17 @@ up lines' re-timing switches are off (*Design failures met*).
 
 | | budget | measured |
 |---|---|---|
-| MOS of the flattened notch netlist (`make count`) | <= 1 400 | 1 463: clock generator 840, analog core 618 (upmix 251, dcore 155, bb 126, bias 29, tia 25, fbgm 17, amp_a 15), fsgen 5: over (pending cost-runtime) |
+| MOS of the flattened notch netlist (`make count`) | <= 1 400 | 1 495: clock generator 872, analog core 618 (upmix 251, dcore 155 as extracted and merged, bb 126, bias 29, tia 25, fbgm 17, amp_a 15), fsgen 5: over (pending cost-runtime) |
 | simulated time of a run | <= 500 ns | notch and notch3 480 ns; gain40 544 ns: over (its window holds whole periods of both tones after fs) |
-| one notch run | <= 15 min | 15.1-21.1 min in run B (8 runs at once on 8 cores, with other runs beside them); over (pending cost-runtime) |
-| the same under CI | <= 15 min | notch 10.7-17.1 min, notch3 15.5, gain40 16.6 min in run G (CI of 91aa40a, alone on the machine); 19.2-25.5 min in the first clean-clone CI run of 2026-12-21, with other runs beside it: over (pending cost-runtime) |
+| one notch run under CI | <= 15 min | run H (extracted, alone on the machine, two runs at once): notch 11.2 / 11.4 / 15.4 / 16.9 min (ss_hot / ss_cold / tt / ff_cold), samples 15.1-15.3, notch3 16.1, gain40 18.4 min; clk_margin 6.2-16.1, stab 0.6-1.2, startup 0.6-0.9 min (from the runs' files); run G (schematic) notch 10.7-17.1, notch3 15.5, gain40 16.6 min: over (pending cost-runtime) |
 
 Every notch, notch3 and gain40 run prints its own `run_minutes` (wall time from the deck written to
 its data written; `benches/dft.py`). The whole-circuit decks use trapezoidal integration, reltol
-1e-3 and KLU (*Design failures met*). The clean-clone CI runs took 40, 32 and 27 min (run G)
-against the 30 that CI aims at: nine whole-circuit runs of 480-544 ns share 8 cores (pending
-cost-runtime); the first
-circuit's runs were 368-448 ns and its CI 33 min.
+1e-3 and KLU (*Design failures met*). The clean-clone CI runs took 40, 32, 27 min (run G) and
+34 min (run H, with the extracted core and dcore's own configuration, 2 min of it) against the 30
+that CI aims at: nine whole-circuit runs of 480-544 ns and four clk_margin runs share the machine's
+cores (pending cost-runtime); the extracted core adds 1 089 wiring capacitors and no MOS, and the
+rp drivers 32 MOS. The first circuit's runs were 368-448 ns and its CI 33 min.
 
 ## Where things are
 

@@ -1,8 +1,8 @@
 # Design failures met
 
 Each failure met while designing rodeo-null: symptom, cause, fix. Figures are from the schematic
-(no block is drawn yet) and name the bench and corner that showed them. Newest at the end of each
-block's list.
+(before the drawn core) unless the section says extracted, and name the bench and corner that
+showed them. Newest at the end of each block's list.
 
 ## Whole circuit (lead)
 
@@ -231,3 +231,14 @@ circuit through signoff/rodeo.toml), 2026-12-21.
    with the schematic's estimated loads). Cause: rp lines carry 41-61 fF of extracted wire against
    the 35 fF estimated, on an inv_4. Fix: the rp lines' driver as the up lines' (inv_1, inv_1,
    inv_8): 132.7 ps at ss_hot (clock generator 872 MOS).
+6. **notch3's on window refused (halves 0.74 dB) on an earlier drawn core** (notch3, tt; the
+   schematic's 0.32 dB passed). Symptom: after the tone starts at 240 ns the 3fLO residual rings
+   (per LO period: -46.6 dBV at 288 ns, -33.4 at 336, -37.3 at 384, -36.0 dBV at 416 ns), and
+   the window at 368-432 ns still holds it; the loop's phase at 3fLO read -12.5 deg (schematic
+   +13.1), with 307-321 fF of x wiring and a 63 fF ballast. Fix: the x wiring of 3 (169-174 fF,
+   18.9 fF ballast): loop 15.5 dB at -1.5 deg, halves 0.45 dB, 16.9 dB notch (run H). The
+   margin to the post's 0.5 dB is small and stays so.
+7. **Magic extracts every finger** (1 251 MOS for the schematic's 155), which would have doubled
+   a whole-circuit run's MOS. Fix: scripts/pex_merge.py merges parallel fingers (w summed, ng
+   counted, diffusion areas summed by side) and drops shorted dummies; signoff checks that this
+   netlist matches the schematic and holds Magic's capacitance (`extracted` in the configurations).
