@@ -94,8 +94,8 @@ swapped gate buses (caught by LVS) are all caught (CI).
 symmetric taps), each cell's re-timing pair amid its steering switches (a row a cell, centred under
 the array), then the gm servo, resistors and MIM capacitors; one M3 track a net in each channel,
 M2 drops, M4 trunks. 181 x 533 um (96 692 um2 by signoff's area figure, mostly the 8 / 4 /
-2 pF MIMs). DRC zero (the kit's KLayout deck; density and antennas not run), LVS match (173 devices
-and 32 ports, parallel fingers merged), Magic's extraction 4.8 pF of wiring, 1 251 fingers merged
+2 pF MIMs). DRC zero (the kit's KLayout deck; density and antennas not run), LVS match (175 devices
+and 32 ports, parallel fingers merged), Magic's extraction 3.86 pF of wiring, 1 251 fingers merged
 into the schematic's 155 MOS for the benches (`scripts/pex_merge.py`). The x nodes are wired in
 proportion to each cell's units (169-174 fF on the 5-unit cells, 220-222 fF plus an 18.9 fF MIM
 ballast on the 7-unit ones) so the 5:7:5 weights keep their phase: the down-conversion's third
