@@ -120,8 +120,6 @@ class Mos:
         top.insert(pya.DCellInstArray(self.c.cell_index(), pya.DTrans(x0, y0)))
         box('GatPoly', x0 - 0.85, y0 + self.ptop - 0.02, x0 + self.pright, y0 + self.ptop + 0.28)
         sq('Cont', x0 - 0.70, y0 + self.gy, 0.16)
-        for b in self.strips:
-            sq('Metal1', x0 + b.center().x, y0 + PAD / 2, 0.31)
 
 
 class Tap:
@@ -177,7 +175,7 @@ class Router:
     def __init__(self):
         self.y = 0.0              # top of the next row's band
         self.tracks = {}          # net -> [(y, xmin, xmax)]
-        self.m4pads = []          # (x, y, net) M4 pads that trunks must avoid
+        self.m4pads = []          # (x, y) of the MIM stacks' M4 pads, which trunks must avoid
         self.xmax = 0.0
         self.want = {}            # net -> trunk's x, where not the median of its drops
         self.even = set()         # nets whose trunks end at one height
@@ -191,8 +189,7 @@ class Router:
             xi = round(xi / 0.005) * 0.005                       # 5 nm grid
             i.draw(xi, y0)
             terms += [(xi + dx, y0 + dy, net, lev) for dx, dy, net, lev in i.terms]
-            if isinstance(i, Cap):
-                self.m4pads += [(xi, y0 - 2.7), (xi + i.tx, y0 - 3.9)]
+            self.m4pads += [(xi + dx, y0 + dy) for dx, dy, _, lev in i.terms if lev == 2]   # stacks
             x += pitch if pitch else i.ext[2] - i.ext[0] + GAP
         if any(i.pmos for i in items):                           # one well a PMOS row
             box('NWell', x0 - 0.4, y0 - 0.6, x, y0 + max(getattr(i, 'h', 1.0) for i in items) + 0.6)
@@ -211,7 +208,7 @@ class Router:
         for n in nets:
             xs = [t[0] for t in terms if t[2] == n] + (list(span) if span else [])
             self.tracks.setdefault(n, []).append([ty[n], min(xs), max(xs)])
-        return ytop - 0.8 - tp * (len(nets) - 1) - 1.1
+        return below(ytop, len(nets), tp)
 
     def row(self, items, x0=0.0, pitch=None, span=None, tp=PITCH, flip=False):
         terms, y0, yb = self.place(items, x0, pitch, self.y)
@@ -221,8 +218,8 @@ class Router:
         """Two rows on one channel: the upper row's drops go down to it, the lower row's up."""
         t1, _, yb = self.place(upper, 0.0, pitch, self.y)
         nets = {t[2] for t in t1 + [t for i in lower for t in i.terms]}
-        ybot = yb - 0.8 - tp * (len(nets) - 1) - 1.1
-        t2, y0, yb2 = self.place(lower, 0.0, pitch, ybot)
+        ybot = below(yb, len(nets), tp)
+        t2, _, yb2 = self.place(lower, 0.0, pitch, ybot)
         rank = lambda n: {'vss': 0, 'vdd': 4}.get(n, 1 if n.startswith('gn') else 3 if n.startswith('gp') else 2)  # noqa: E731
         if self.channel(t1 + t2, yb, span, tp, flip, rank) != ybot:      # each row's own nets nearest it
             sys.exit('layout: a paired channel does not hold its nets')
@@ -264,6 +261,11 @@ class Router:
             if net in ports:
                 box('M4pin', best - PAD / 2, yhi + 1.5, best + PAD / 2, yhi + 2.5)
                 top.shapes(li['M4text']).insert(pya.DText(net, best, yhi + 2.0))
+
+
+def below(ytop, n, tp):
+    """The bottom of a channel of n tracks, tp apart, under ytop."""
+    return ytop - 0.8 - tp * (n - 1) - 1.1
 
 
 def track(y, a, b):
@@ -331,10 +333,9 @@ def main():
     r = Router()
     pitch = 5.9                                  # slot: NMOS half unit, then PMOS half unit 4.0 um on,
     width = pitch * (COLS + 8)                   # so that their drops never share an x
-    for n in {gate[(t, k)][i] for t in 'np' for k in CELLS for i in (0, 1)}:
-        r.want[n] = width + 1.0                  # x and gate-bus trunks beside the array: none over drops
+    r.lone = {gate[(t, k)][i] for t in 'np' for k in CELLS for i in (0, 1)}   # x and gate buses:
+    r.want = dict.fromkeys(r.lone, width + 1.0)  # trunks beside the array, none over drops
     r.even = {gate[('n', k)][0] for k in CELLS}
-    r.lone = {gate[(t, k)][i] for t in 'np' for k in CELLS for i in (0, 1)}
     for row in range(ROWS):
         rows = {}
         for t, rail in (('n', 'vss'), ('p', 'vdd')):

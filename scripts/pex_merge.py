@@ -19,7 +19,7 @@ def main(src, dst):
     lines = open(src).read().splitlines()
     if not any(s.lower().startswith('.subckt') for s in lines):
         sys.exit('pex_merge: %s holds no subcircuit' % src)
-    out, groups, order, n_in = [], {}, [], 0
+    out, groups, n_in = [], {}, 0
     for s in lines:
         t = s.split()
         if len(t) > 5 and t[0][0] in 'xX' and t[5] in MOS:
@@ -33,7 +33,6 @@ def main(src, dst):
                 extra = ' '.join('%s=%s' % kv for kv in par.items() if kv[0] not in
                                  ('w', 'l', 'ng', 'ad', 'as', 'pd', 'ps'))   # pre_layout=0
                 groups[key] = {'n': 0, 'ad': 0.0, 'as': 0.0, 'pd': 0.0, 'ps': 0.0, 'name': t[0], 'x': extra}
-                order.append(key)
                 out.append(key)
             grp = groups[key]
             grp['n'] += 1
@@ -53,7 +52,7 @@ def main(src, dst):
                     g['ad'], g['as'], g['pd'], g['ps'], g['x']))
             else:
                 f.write(s + '\n')
-    print('pex_merge: %d fingers -> %d devices' % (n_in, len(order)))
+    print('pex_merge: %d fingers -> %d devices' % (n_in, len(groups)))
 
 
 if __name__ == '__main__':
