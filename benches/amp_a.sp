@@ -1,9 +1,6 @@
 amp_a: current, loaded gain, Zin, canceler-off gain, output impedance and loop margin (schematic)
-* amp_a fed by the bias block (iba), driven from a 50 ohm differential source (25 ohm a side) through
-* the 1 nF board capacitors; loaded with the real fbgm (its inputs at the tia's output level through
-* 50 ohm), dcore's input stand-in (8 pF cap_cmim into 17 NMOS gates 18u/0.13u through 6 kohm rppd,
-* 2 pF into 17 PMOS gates 7u/0.13u through 25 kohm, as dcore biases them) and 250 fF per output;
-* rfp/rfn joined to inp/inn through Tian probes. fs low (running).
+* amp_a on the bias block (iba); 50 ohm differential source, 1 nF board capacitors; loaded with
+* fbgm, dcore's input stand-in and 250 fF per output; rfp/rfn to inp/inn by Tian probes; fs low.
 *   op:  supply current, output and PMOS-gate DC
 *   ac1, ac2: Tian probe at rfp/rfn (dm): amp_a's own loop, phase margin at |T| = 1
 *   ac3, ac4: EMF -> out (canceler-off gain), inp -> out (loaded gain), Zin; 10 MHz, fLO, 3fLO
@@ -33,7 +30,8 @@ ipp 0 rfp dc 0 ac 0
 vpn inn rfn dc 0 ac 0
 ipn 0 rfn dc 0 ac 0
 xa inp inn outp outn rfp rfn iba fs vdda 0 amp_a
-* loads: fbgm, dcore stand-in, next stage, injection for Z_vout
+* loads: fbgm (inputs at the tia's output level through 50 ohm), dcore stand-in (8 pF into 17 NMOS
+* gates through 6 kohm, 2 pF into 17 PMOS gates through 25 kohm), next stage, injection for Z_vout
 vtp tq 0 {vtop}
 rtp tq top 50
 rtn tq ton 50

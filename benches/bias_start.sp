@@ -1,8 +1,6 @@
 bias start-up: supply ramp 0 -> vdd in 200 ns, run 2 us; every output against the operating point
-* started = 1 when every output is within 2 % of its operating-point value at the end; settle_ns: last
-* time an output current leaves 1 % of its end value (settle_after_ramp_ns from the ramp's end);
-* vx_settle_ns: last time vx leaves 1 mV of its end value. Loads stand in for the blocks fed: PMOS diodes on the sinks (upmix on ibup, amp_a on iba, fbgm on ibf), NMOS diodes on the sources (tia
-* on ibtia, dcore on ibdc, bb on ibbb); 0 V sources are ammeters.
+* Diodes stand in for the blocks fed (PMOS on ibup, iba, ibf; NMOS on ibtia, ibdc, ibbb); 0 V
+* sources are ammeters.
 vsup vdd 0 dc {vdd} pwl(0 0 200n {vdd})
 xb vdd 0 ibup ibtia ibdc ibbb iba ibf vx bias
 xpup pup pup vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
@@ -42,8 +40,10 @@ foreach m vmup vmtia vmdc vmbb vma vmf
 end
 meas tran vxend avg v(vx) from=1.9u to=2u
 meas tran isup avg i(vsup) from=1.9u to=2u
+* started = 1: every output within 2 % of its operating-point value at the end
 let started = worst lt 0.02
-* settle: last time an output current is off its end value by more than 1 %, or vx by more than 1 mV
+* settle_ns: last time an output current is off its end value by more than 1 % (settle_after_ramp_ns
+* from the ramp's end); vx_settle_ns: vx off by more than 1 mV
 let tset = 0
 foreach m vmup vmtia vmdc vmbb vma vmf
   let off = abs(i($m)/iend_$m - 1) gt 0.01

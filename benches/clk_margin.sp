@@ -1,17 +1,7 @@
 clk_margin: clock generator (kit-cell netlist as transistors) with its switch loads, DR7 margins
-* The generated netlist (rtl/Makefile: make -C rtl netlist) as kit standard cells; signoff supplies
-* the kit's cells and models. clk from a 50 ps pulse through sg13g2_buf_4; rst_n and mode through
-* sg13g2_buf_1. Reset, release, eight slots or more in mode 0, mode 1 from a slot boundary, eight
-* slots or more in mode 1. Printed (ps, from the schematic):
-*   mp_before / mp_after : smallest margin of rp/up fully on (0.9 vdd) before its ckp half starts
-*                          (ckp up through 0.1 vdd) / after it ends (ckp down through 0.1 vdd)
-*   mn_before / mn_after : the same for rn/un around the ckn halves
-*   gap_min_ps           : smallest ckp/ckn non-overlap, 0.1 vdd to 0.1 vdd; gap50_min_ps at 0.5 vdd
-*   pulse_err            : line pulses that hold more than one half of their re-timing clock
-*   onehot_err           : 1 if at any time point with a ck half on (> 0.1 vdd) not exactly one line
-*                          of a group is above 0.1 vdd (rp, up under ckp; rn, un under ckn), else 0
-*   idd_ma               : clock generator supply current with its loads, average over 16 periods
-* Variant: .param fclk = 400e6 (signoff sim ... --at fclk=400e6).
+* The generated netlist (make -C rtl netlist) as kit cells; clk through sg13g2_buf_4, rst_n and mode
+* through sg13g2_buf_1. Reset, release, eight slots or more in mode 0, mode 1 from a slot boundary,
+* eight slots or more in mode 1. Variant: signoff sim ... --at fclk=400e6.
 .param fclk = 500e6
 .param fck = {fclk}
 .param tper = {1 / fck}
@@ -103,6 +93,9 @@ let tr0 = trel + 4 * tp
 let tend = time[length(time) - 1]
 
 * ---- margins: each pulse of a line holds exactly one half of its re-timing clock ----
+* mp_before / mp_after (ps): rp/up fully on (0.9 vdd) before its ckp half rises through 0.1 vdd /
+* after that half falls through 0.1 vdd; mn_* the same for rn/un around ckn
+* pulse_err: line pulses that hold more than one ck half
 let mpb = 1
 let mpa = 1
 let mnb = 1
@@ -174,7 +167,7 @@ foreach ln rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 up0 up1 up2 up3 up4 up5 up6 up7 rn0 r
   end
 end
 
-* ---- non-overlap of ckp and ckn, every edge after tr0 ----
+* ---- ckp/ckn non-overlap after tr0: gap_min_ps at 0.1 vdd, gap50_min_ps at 0.5 vdd ----
 let gmin = 1
 let g50 = 1
 foreach lev 0.1 0.5
@@ -203,6 +196,8 @@ foreach lev 0.1 0.5
 end
 
 * ---- exactly one line of each group on while its re-timing clock is on ----
+* onehot_err: 1 if, with a ck half above 0.1 vdd, not exactly one line of a group is (rp, up under
+* ckp; rn, un under ckn)
 let win = time gt tr0
 let onrp = (v(rp0) gt vl) + (v(rp1) gt vl) + (v(rp2) gt vl) + (v(rp3) gt vl) + (v(rp4) gt vl) + (v(rp5) gt vl) + (v(rp6) gt vl) + (v(rp7) gt vl)
 let onup = (v(up0) gt vl) + (v(up1) gt vl) + (v(up2) gt vl) + (v(up3) gt vl) + (v(up4) gt vl) + (v(up5) gt vl) + (v(up6) gt vl) + (v(up7) gt vl)
@@ -212,7 +207,7 @@ let badp = win * (v(ckp) gt vl) * ((onrp ne 1) + (onup ne 1))
 let badn = win * (v(ckn) gt vl) * ((onrn ne 1) + (onun ne 1))
 let onehot = vecmax(badp) + vecmax(badn)
 
-* ---- supply current: 16 whole periods from tr0 ----
+* ---- idd_ma: the clock generator's supply current with its loads, 16 whole periods from tr0 ----
 let tavg = tr0 + 16 * tp
 meas tran iavg avg i(vddc) from=$&tr0 to=$&tavg > /dev/null
 let idd = -1000 * iavg

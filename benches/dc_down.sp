@@ -5,7 +5,6 @@ dc_down: DC table, CG input impedance, Z_b, fb and pair 0's CMFB loop of the dow
 *   ac    CG input impedance at 1 MHz: iout0 (7-unit cell attached), iout2 (none); dcore's load on outp
 *   op/ac Z_b and fb of pair 0: +-10 uA between iout4 and iout0
 *   ac    pair 0's CMFB loop broken at cma0 -> cmb0 (Tian probe of down_dut.inc): unity gain, margin
-* The gm servo's errors: sp - vx (DC loop) and sm - sp (gm loop), both ~ 0 when it holds its target.
 .param vr0 = {vdd}
 .include inc/down_dut.inc
 .options klu
@@ -107,6 +106,7 @@ foreach d xgn1 xgn3 xgn5 xgn6 xgn7
   let t = 1e6*@n.xd.{$d}.nsg13_lv_nmos[ids]
   echo i_{$d}_ua = $&t
 end
+* gm servo errors, ~ 0 when it holds: sp - vx (DC loop), sm - sp (gm loop)
 let t = 1000*(v(xd.sp) - v(vx))
 echo servo_dc_err_mv = $&t
 let t = 1000*(v(xd.sm) - v(xd.sp))

@@ -1,12 +1,8 @@
 dc_up: DC table of the up path, clock frozen in one slot (schematic)
-* upmix + tia + fbgm fed from the bias block; clock frozen in the ckp half of slot 0 (ckp, up0,
-* un0 at vdd, the rest at 0); bb[j] at vcmref, the level bb's CMFB holds; fs = 0, mode = 0.
-* fbgm drives the vout stand-in (80 ohm rppd to vdd/2 per side). One supply source per block.
-* op1: slot 0. op2: slot 3. op3: mode = 1. Prints the levels, each block's current, the cells'
-* currents (PMOS, x-sink, cascode = the standing current), x and d, the smallest VGS - Vth of a
-* conducting switch, the smallest VDS - VDSsat of a stacked device, and top/ton against the tia
-* inverter's input xi (its trip: the current-biased inverter sits at VGS(xi); top - xi = RF x the
-* DC that upmix and the conveyor leave in RF).
+* upmix + tia + fbgm on the bias block, one supply source per block; ckp, up0, un0 at vdd, the
+* rest at 0; bb[j] at vcmref (bb's CMFB level); fbgm into the vout stand-in (80 ohm to vdd/2).
+*   op1  slot 0, mode 0: levels, currents, switch overdrive, VDS - VDSsat
+*   op2  slot 3; op3  mode = 1: top against the tia inverter's trip
 vsup vdd 0 {vdd}
 vsu vddu vdd 0
 vst vddt vdd 0
@@ -70,7 +66,7 @@ let x = v(xup.pg0)
 echo "pg_v = $&x"
 let x = v(xtia.vpi)
 echo "tia_vpi_v = $&x"
-* ---- cells: paths 0 and 4 in their zero slot, path 6 (both cells) on tip ----
+* ---- cells: paths 0 and 4 in their zero slot, path 6 (both cells) on tip; i_casc: standing ----
 foreach c a0 a4 a6 b6 b0
   let x = abs(@n.xup.xmg{$c}.nsg13_lv_pmos[ids])*1e6
   echo "i_cell_ua_{$c} = $&x"
@@ -148,7 +144,7 @@ alter vun3 dc = $vsup
 op
 alter vmode dc = $vsup
 op
-* ---- top/ton against xi ----
+* ---- top/ton against xi, the inverter's trip: top - xi = RF x the DC left in RF ----
 let trip = op1.v(xtia.xip)
 let tripn = op1.v(xtia.xin)
 echo "tia_trip_v = $&trip"

@@ -8,9 +8,6 @@ dcore_bb: down path (dcore + bb + bias) at fclk = 500 MHz, k = 1: settling, DC i
 *   242-274   +20 uA into iout0; [258,274]: Zin from the slot averages of v(iout0) (slots 2/6: a
 *             7-unit cell on iout0; 0/4: none)
 *   290       10 mV at fLO on outp (-10 mV outn); [306,322]: path currents less their DC -> G_dn
-* DR16: each pair's offset referred to iout (.op: bb's own; [226,242]: dcore's DC difference), at the
-* pair node and across the pair; its fLO pattern is the tone the closed loop leaves at vout (mode 0),
-* its 3fLO pattern the part the loop does not correct.
 .param vr0 = {vdd}
 .include inc/down_dut.inc
 .include inc/phases_k1_500.inc
@@ -245,7 +242,8 @@ echo g_dn_deg = $&t
 let t = gdn*$zbm
 echo gdn_zb = $&t
 echo fit_residual_rel = $&fitres
-* DR16 offsets
+* DR16 offsets: each pair's error referred to iout (.op: bb's own; [226,242]: dcore's DC
+* difference), at the pair node and across it; its fLO pattern at vout, its 3fLO pattern uncorrected
 let e = vector(4)
 let vdo = vector(4)
 let zb = vector(4)

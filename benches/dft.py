@@ -1,44 +1,13 @@
 #!/usr/bin/env python3
-"""Coherent DFT of the whole-circuit benches: the `post` script of notch, notch3 and gain40.
+"""Single-bin DFT of the whole-circuit benches: the `post` script of notch, notch3, gain40, blocker.
 
-An AC sweep of an N-path loop is meaningless, so every transfer figure comes from a transient run
-and a single-bin DFT over a window that holds a whole number of periods of every frequency it is
-asked about. The deck writes, in its run folder ($SIGNOFF_DIR):
-  - DECK.dat: `wrdata` columns  time v(outp) v(outn) v(emfp) v(emfn) i(vdd) v(clk) v(ph)
-    (ph = one decoded phase line of the clock generator, rp0);
-  - lines in run.log (its output), read here and judged nowhere else:
-        dft: fclk=5e8 k=1
-        dft: window NAME START STOP F1 [F2 ...]     (times in s, tone frequencies in Hz)
-Every figure printed below comes from those samples; a window that is not coherent, a clock or
-phase line that does not toggle at its rate, a missing file or a missing window stops the script
-with a non-zero exit and an error, never a figure.
-
-Figures (differential output, volts peak):
-  notch/notch3: rej_db = 20 log10 |off| / |on - leak| at k*fLO, the leakage (tone-free, en = 1)
-                removed vectorially; leak_dbv, off_dbv, on_dbv; floor_margin_db =
-                20 log10 |on - leak| / |leak| (the residual above the tone-free bin);
-                power_mw = vdd * mean supply current over the en = 1 windows;
-                loop_gain_db, loop_phase_deg = the complex loop gain L = off / (on - leak) - 1 at
-                k*fLO, as the whole circuit closes it (images included; 0 deg is negative feedback);
-                k = 3 also spur5_dbv, the output at 5fLO in the on window (the 5fLO image, DR14),
-                and spur5_over_res_db, that spur against the residual.
-  gain40:       gain_db = the lower of 20 log10 |out/emf| at the two tones; gain_lo_db, gain_hi_db.
-  blocker:      small tones (the EMF columns hold them alone) in windows ref (no blocker) and blk
-                (with the blocker at k*fLO): blk_loss_db = the larger drop of a small tone's gain;
-                blk_rej_db = 20 log10 |off| / |blk - ref| at k*fLO (the notch depth at the
-                blocker's level; ref's bin at k*fLO is its tone-free output). No stationarity
-                check: halves of these windows are not whole periods of every tone.
-  both:         run_minutes = wall time from the deck (run.sp) written to its data written (DR8).
-
-Stationarity (DR13): a figure read from a window in which the circuit is still settling is no
-figure. Each notch window is split into two halves (each whole LO periods); the script stops with
-an error, after printing what it found as notes, when
-  - on:   the residual |on - leak| of the two halves differs by more than 0.5 dB;
-  - off:  |off| of the two halves differs by more than 0.5 dB;
-  - leak: the two halves' phasors differ by more than a tenth of the residual;
-  - any:  the mean of the output drifts between the halves so fast that the drift alone puts more
-          than a tenth of the figure it is used for into the k*fLO bin (a ramp of slope s puts
-          |s| / (pi f) there): a tone on a decaying offset.
+Reads from $SIGNOFF_DIR the deck's DECK.dat (wrdata: time v(outp) v(outn) v(emfp) v(emfn) i(vdd)
+v(clk) v(rp0)) and its run.log lines
+    dft: fclk=5e8 k=1
+    dft: window NAME START STOP F1 [F2 ...]     (times in s, tone frequencies in Hz)
+Figures are differential, volts peak. A window that is not coherent or not stationary, a clock or
+phase line that does not toggle at its rate, or a missing file or window stops the script with an
+error, never a figure.
 """
 import cmath
 import math
@@ -199,7 +168,8 @@ def notch(head, windows, d):
     residual = abs(ph["on"] - ph["leak"])
     if residual == 0:
         fail("the on window's residual is exactly zero: the output did not move")
-    # stationarity of every window (DR13)
+    # stationarity of every window (DR13): on and off within STATION_DB between halves; the leak's
+    # change and every window's drift error within STATION_REL of the figure they bear on
     h = {w: halves(d["t"], out, windows[w], f, flo) for w in ("leak", "on", "off")}
     on_db = abs(db(abs(h["on"][0] - ph["leak"])) - db(abs(h["on"][1] - ph["leak"])))
     off_db = abs(db(abs(h["off"][0])) - db(abs(h["off"][1])))
@@ -221,16 +191,20 @@ def notch(head, windows, d):
         fail("window not stationary: " + "; ".join(bad))
     print(f"on_halves_db = {on_db:.3f}")
     print(f"off_halves_db = {off_db:.3f}")
+    # rej_db: |off| / |on - leak| at k*fLO, the tone-free leak removed vectorially
     print(f"rej_db = {db(abs(ph['off']) / residual):.3f}")
     print(f"off_dbv = {db(abs(ph['off'])):.3f}")
     print(f"on_dbv = {db(residual):.3f}")
     print(f"leak_dbv = {db(abs(ph['leak'])):.3f}")
+    # floor_margin_db: the residual above the tone-free bin
     print(f"floor_margin_db = {db(residual / abs(ph['leak'])) if abs(ph['leak']) > 0 else 400:.3f}")
-    # on = off / (1 + L): the loop gain at k*fLO as the whole circuit closes it (images included)
+    # on = off / (1 + L): the loop gain at k*fLO as the whole circuit closes it (images included;
+    # 0 deg is negative feedback)
     loop = ph["off"] / (ph["on"] - ph["leak"]) - 1
     print(f"loop_gain_db = {db(abs(loop)):.3f}")
     print(f"loop_phase_deg = {math.degrees(cmath.phase(loop)):.2f}")
     if head["k"] == 3:
+        # the 5fLO image in the on window (DR14), and against the residual
         s5 = abs(bin_phasor(d["t"], out, windows["on"][0], windows["on"][1], 5 * flo, 5 * flo))
         print(f"spur5_dbv = {db(s5):.3f}")
         print(f"spur5_over_res_db = {db(s5 / residual):.3f}")
@@ -262,10 +236,12 @@ def gain40(head, windows, d):
         gains.append(db(abs(vo) / abs(ve)))
     print(f"gain_lo_db = {gains[0]:.3f}")
     print(f"gain_hi_db = {gains[1]:.3f}")
-    print(f"gain_db = {min(gains):.3f}")
+    print(f"gain_db = {min(gains):.3f}")  # the lower of the two tones' |out/emf|
 
 
 def blocker(head, windows, d):
+    # small tones (the EMF columns hold them alone) in ref (no blocker) and blk (with it); no
+    # stationarity check: halves of these windows are not whole periods of every tone
     for w in ("ref", "blk", "off"):
         if w not in windows:
             fail(f"window '{w}' missing from run.log")
@@ -290,6 +266,8 @@ def blocker(head, windows, d):
     if residual == 0:
         fail("the blocker's residual is exactly zero: the output did not move")
     print(f"blk_off_dbv = {db(abs(ph['off'])):.3f}")
+    # blk_rej_db: |off| / |blk - ref| at k*fLO, the notch depth at the blocker's level (ref's bin
+    # there is its tone-free output); blk_loss_db: the larger drop of a small tone's gain
     print(f"blk_rej_db = {db(abs(ph['off']) / residual):.3f}")
     print(f"blk_loss_db = {max(losses):.3f}")
 

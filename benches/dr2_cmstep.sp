@@ -1,12 +1,8 @@
 dr2_cmstep: the canceler's common-mode loop after a common-mode current step at vout, clocks running (transistors)
 * Whole circuit (rodeo_top), mode 0, fclk = 500 MHz, en = 1, no tone. At 192 ns a 200 uA step of
 * common-mode current (100 ps ramp) enters outp and outn. The output common mode, averaged over each
-* LO period (16 ns: no clock or 2fLO ripple), is compared with its final value (mean of [320,384] ns):
-*   cm_step_mv      the step's size (final against [160,192] ns)
-*   cm_overshoot    the largest LO-period mean beyond the final value, as a share of the step
-*   cm_settle_ns    from the step to the end of the last LO period whose mean is more than 10 % of
-*                   the step from the final value (design review DR2: settled within 100 ns)
-* Outside CI (make dr2_cmstep).
+* LO period (16 ns: no clock or 2fLO ripple), is compared with its final value (mean of [320,384]).
+* Design review DR2: settled within 100 ns. Outside CI (make dr2_cmstep).
 .include ../cells/rodeo_top.spice
 .options reltol=1e-3 method=trapezoidal klu
 .param fclk=500e6
@@ -50,6 +46,9 @@ while t0 lt 320e-9
 end
 let stepmv = step*1e3
 let tsetns = tset*1e9
+* cm_step_mv: final against [160,192] ns; cm_overshoot: the largest LO-period mean beyond the
+* final value, as a share of the step; cm_settle_ns: from the step to the end of the last LO period
+* more than 10 % of the step from the final value
 echo "cm_step_mv = $&stepmv"
 echo "cm_overshoot = $&over"
 echo "cm_settle_ns = $&tsetns"

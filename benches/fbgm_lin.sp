@@ -1,15 +1,10 @@
 fbgm_lin: fbgm current, gm_f at fLO and 3fLO, 1 dB output current, Cin and Cout (schematic)
-* fbgm fed by the bias block (ibf); top/ton driven from an ideal source at the tia's output level
-* (0.6 V); outp/outn held by sources that read the output current, at amp_a's output level: a real
-* amp_a with its source and board capacitors sits beside (not connected) and sets the hold level
-* after a first operating point.
-* op: supply current (fbgm's own supply) and the DC current into vout. ac: gm_f = -i_out/v(top) at
-* fLO and 3fLO (62.5, 187.5 MHz), Cin = Im(i_top)/(w v) at fLO, and with outp driven instead, the
-* output capacitance and resistance at fLO. tran: fs high for the first 20 ns, then a 10 MHz triangle
-* of +-0.5 V on top (far above the 0.15 MHz coupling corner); incremental gm = d(i_out)/d(v(top))
-* against its value at the bias point, and the output current at which it has moved 1 dB on either
-* side (0 printed = never within the swing), and the incremental gm at +-5.4 mA (the -15 dBm blocker's
-* 3.6 mA x 1.5) in dB against the bias point (0 printed = the swing never reached 5.4 mA).
+* fbgm on the bias block (ibf); top/ton from a source at the tia's output level (0.6 V); outp/outn
+* held at amp_a's output level (an amp_a beside, not connected) by sources that read the current.
+*   op    fbgm's supply current, DC into vout
+*   ac    gm_f = -i_out/v(top) at fLO and 3fLO, Cin at fLO; outp driven: Cout and Rout at fLO
+*   tran  fs high to 20 ns, then a 10 MHz triangle of +-0.5 V on top (far above the coupling
+*         corner): incremental gm d(i_out)/d(v(top)) against the bias point
 .param vtop=0.6 vo=0.6
 vsup vdd 0 {vdd}
 vsf vddf 0 {vdd}
@@ -93,7 +88,8 @@ while k < n
   end
   let k = k + 1
 end
-* from the bias point up the rising ramp (top up: NMOS sinks) and back down it (PMOS sources)
+* 1 dB points: from the bias point up the rising ramp (top up: NMOS sinks) and back down it (PMOS
+* sources); 0 printed = never within the swing
 let isnk = 0
 let k = kb
 while k < n
@@ -118,7 +114,8 @@ while k gt 0
   end
   let k = k - 1
 end
-* incremental gm at +-5.4 mA against the bias point (dB)
+* incremental gm at +-5.4 mA (1.5 x the -15 dBm blocker's 3.6 mA) against the bias point (dB);
+* 0 printed = the swing never reached 5.4 mA
 let gsnk = 0
 let gsrc = 0
 let k = kb

@@ -1,13 +1,9 @@
 rfpath: the RF path in situ, tia output -> fbgm -> vout, at fLO and 3fLO (schematic)
-* amp_a, fbgm and the tia fed from the bias block; amp_a with its source (50 ohm differential, EMF
-* at 0) and 1 nF board capacitors, rfp/rfn on inp/inn; the tia's loop closed (fbp/fbn on top/ton);
-* each vout loaded with dcore's input stand-in (8 pF cap_cmim into 17 NMOS gates 18u/0.13u through
-* 6 kohm rppd, 2 pF into 17 PMOS gates 7u/0.13u through 25 kohm: ~ 1.1 pF || 6.4 kohm) and 250 fF.
-* fs low (running).
-*   ac1: differential current into tip/tin: h = -(vout diff)/(top diff) = gm_f * Z_vout, the RF
-*        path's transfer as the loop sees it (0 deg = the inversion the loop needs), and the tia's
-*        transimpedance zt = -(top diff)/i; fLO in mode 0, 3fLO in mode 0 and mode 1
-*   ac2: differential current into outp/outn: Z_vout a side and the vout node's lag
+* amp_a, tia and fbgm on the bias block; amp_a with its source (EMF at 0) and board capacitors; the
+* tia's loop closed; dcore's input stand-in and 250 fF per output; fs low.
+*   ac1  current into tip/tin: h = -(vout diff)/(top diff) = gm_f Z_vout (0 deg = the inversion the
+*        loop needs) and zt = -(top diff)/i; fLO in mode 0, 3fLO in modes 0 and 1
+*   ac2  current into outp/outn: Z_vout a side and the vout node's lag
 .param vgn=0.45 vgp=0.75
 vsup vdd 0 {vdd}
 xbias vdd 0 ibup ibtia ibdc ibbb iba ibf vx bias
@@ -28,7 +24,8 @@ iip 0 tip dc 0 ac 0
 iin 0 tin dc 0 ac 0
 xt tip tin top ton top ton ibtia mode fs vdd 0 tia
 xf top ton outp outn ibf fs vdd 0 fbgm
-* dcore's input stand-in and the next stage
+* dcore's input stand-in (8 pF into 17 NMOS gates through 6 kohm, 2 pF into 17 PMOS gates through
+* 25 kohm: ~ 1.1 pF || 6.4 kohm) and the next stage
 vgn gnb 0 {vgn}
 vgp gpb 0 {vgp}
 xcdn1 outp dn1 cap_cmim w=73u l=73u

@@ -1,20 +1,14 @@
 #!/usr/bin/env python3
 """Start-up settling against the intended operating point (the startup bench's `post` script).
 
-The deck solves the operating point at full supply with every self-biased block conducting
-(startup_op.dat: one row of wrdata pairs), then ramps the supply from 0 in a transient
-(startup.dat: time, value pairs); run.log names the monitored nodes in a line
-    settle: nodes NAME1 NAME2 ...
-For each node the settling time is the last instant it lies more than 5 mV from its operating
-point. A node that ends the run outside 5 mV never reached its operating point (for example a
-reference left in its zero-current state): the figure is then the run's length, which is only a
-lower bound and fails the row, and a note names the node. Missing files or lines stop the script.
+Reads startup_op.dat (the operating point), startup.dat (the transient) and run.log's line
+'settle: nodes NAME1 NAME2 ...' from $SIGNOFF_DIR; missing files or lines stop the script.
 """
 import os
 
 import wrdata
 
-TOL = 5e-3
+TOL = 5e-3  # settling: the last instant a node lies more than this from its operating point
 
 
 def fail(msg):
@@ -45,6 +39,8 @@ def main():
         for row in tr:
             if abs(row[i + 1] - ref[i]) > TOL:
                 last = row[0]
+        # a node that ends outside 5 mV never reached its operating point: the run's length,
+        # a lower bound that fails the row
         end_err = tr[-1][i + 1] - ref[i]
         if abs(end_err) > TOL:
             unsettled.append((name, end_err))

@@ -1,16 +1,8 @@
 #!/usr/bin/env python3
 """Phase margins from the stab bench's loop gains (its `post` script).
 
-Reads stab_LOOP.dat (wrdata of the complex return ratio T(f): frequency, real, imaginary) from
-$SIGNOFF_DIR for the loops of benches/stab.sp. T is the return ratio, positive real for negative
-feedback. The margin of a loop is taken at every frequency where |T| crosses 1, falling or rising
-(a loop with AC coupling is a band-pass and crosses twice), as 180 - |arg T| with arg T wrapped
-to (-180, 180]; the loop's figure is the smallest. A loop whose |T| stays below 1 has no crossing:
-its margin is printed as 180 with a note. A loop with |T| > 1 and arg T near 180 at the lowest
-frequency is positive feedback that latches: its margin is printed as 0 with a note. A missing or
-unreadable file stops the script with an error.
-Figures: pm_a_deg (amp_a, worst of dm and cm), pm_tia_deg (worst of dm and cm), pm_cm_deg (bb
-pair 0's CMFB), pm_vcm_deg (the canceler's common-mode loop, DR2), and per loop its crossings.
+Reads stab_LOOP.dat (wrdata of the return ratio T(f), positive real for negative feedback:
+frequency, real, imaginary) from $SIGNOFF_DIR. A missing or unreadable file stops the script.
 """
 import cmath
 import math
@@ -18,6 +10,7 @@ import os
 
 import wrdata
 
+# each figure is the worst of its loops; cm: bb pair 0's CMFB, vcm: the canceler's CM loop (DR2)
 FIGURES = [("pm_a_deg", ["a_dm", "a_cm"]), ("pm_tia_deg", ["tia_dm", "tia_cm"]),
            ("pm_cm_deg", ["cm"]), ("pm_vcm_deg", ["vcm"])]
 
@@ -41,7 +34,8 @@ def read(path):
 
 
 def crossings(pts):
-    """[(frequency, margin in degrees)] at every |T| = 1 crossing."""
+    """[(frequency, 180 - |arg T|)] at every |T| = 1 crossing, falling or rising (a loop with AC
+    coupling is a band-pass and crosses twice)."""
     out = []
     for (f0, t0), (f1, t1) in zip(pts, pts[1:]):
         m0, m1 = abs(t0), abs(t1)
@@ -54,6 +48,8 @@ def crossings(pts):
 
 
 def margin(name, pts):
+    """The loop's smallest margin; 0 for positive feedback that latches (|T| > 1 near 180 deg at the
+    lowest frequency), 180 for a loop with no unity crossing."""
     t0 = pts[0][1]
     if abs(t0) > 1 and abs(math.degrees(cmath.phase(t0))) > 135:
         print(f"note: loop {name} is positive feedback with |T| = {abs(t0):.2f} at {pts[0][0]:g} Hz"

@@ -1,27 +1,14 @@
 stab: phase margins of amp_a's, the tia's and the baseband CMFB's loops, clock frozen in one slot (transistors)
-* The analog core (rodeo_core) with every block as transistors, in its real loads: the 50 ohm
-* source with its 1 nF board capacitors, 250 fF per output, the canceler's loops closed. The clock
-* generator is frozen in slot 0 (ckp and the decoded phases rp0/up0 high through kit buffers fed
-* from DC, everything else low), as the locked row pm_cmfb asks. Each loop is broken at the joint
-* that rodeo_top closes, by a Tian probe: a series 0 V source vp (AC 1 in the first run) and a shunt
-* current source ip (AC 1 in the second run) at the driving side x of the joint:
-*   Tv = -v(x)/v(y), Ti = i_driver/i_load = (1 + i(vp))/(-i(vp)), T = (Tv*Ti - 1)/(Tv + Ti + 2)
-* (Middlebrook's double injection, as Tian et al. arrange it). The CMFB and the canceler's
-* common-mode loop are probed with en = 1; amp_a's and the tia's loops with en = 0, because with the
-* clock frozen the canceler's differential loop would close at DC as a static loop that does not
-* exist in operation (there it closes only around k*fLO); en = 0 opens it and leaves every load,
-* DC level and the common-mode loops as they are (DR3). The pseudo-differential loops are
-* probed on both sides at once, in antiphase (dm) and in phase (cm), so each run sees one mode of
-* the canceler's surrounding loops; for those, v, i and the injections are the sums (cm) or
-* differences (dm) of the two sides. benches/stab.py reads T(f) and prints the phase margins.
-*   a_dm, a_cm:     amp_a,  x = rfp/rfn (feedback resistor ends), y = inp/inn (inverter gates)
-*   tia_dm, tia_cm: tia,    x = top/ton (inverter outputs), y = fbp/fbn (RF||CF ends)
-*   cm:             bb pair 0's CMFB, x = cma0 (CMFB amplifier output), y = cmb0 (the node it drives)
-*   vcm:            the canceler's common-mode loop at vout (DR2), x = fbop/fbon (fbgm outputs),
-*                   y = outp/outn
+* rodeo_core in its real loads (50 ohm source, 1 nF board capacitors, 250 fF per output); clock
+* frozen in slot 0 through kit buffers, as the locked row pm_cmfb asks. Each loop broken at the
+* joint rodeo_top closes by a Tian probe (series vp, shunt ip at the driving side x; both sides at
+* once for dm and cm). benches/stab.py prints the margins.
+*   a_dm, a_cm      amp_a, x = rfp/rfn, y = inp/inn (en = 0)
+*   tia_dm, tia_cm  tia, x = top/ton, y = fbp/fbn (en = 0)
+*   cm              bb pair 0's CMFB, x = cma0, y = cmb0 (en = 1)
+*   vcm             the canceler's common-mode loop (DR2), x = fbop/fbon, y = outp/outn (en = 1)
 .include ../cells/rodeo_core.spice
-* KLU: with the default solver the ss_cold operating point needed ngspice's transient fallback
-* (gmin and source stepping failed); with KLU it converges directly, to the same figures
+* KLU: the ss_cold operating point converges directly (default solver: transient fallback)
 .options klu
 vdd vdd 0 {vdd}
 vbench vb 0 {vdd}
@@ -104,6 +91,7 @@ alter vp_c acmag=0
 alter ip_c acmag=1
 ac dec 20 1e3 2e10
 let ii = i(vp_c)
+* Tian: T = (Tv Ti - 1)/(Tv + Ti + 2), Ti from the shunt run's i(vp)
 let t_cm = (ac1.tv*((1+ii)/(-ii)) - 1)/(ac1.tv + ((1+ii)/(-ii)) + 2)
 wrdata stab_cm.dat t_cm
 alter ip_c acmag=0
@@ -124,7 +112,7 @@ alter vp_vp acmag=0
 alter vp_vn acmag=0
 alter ip_vp acmag=0
 alter ip_vn acmag=0
-* ---- en = 0 for amp_a and the tia ----
+* ---- en = 0 for amp_a and the tia: the frozen clock closes the differential canceler at DC ----
 alter ven dc=0
 op
 print v(inp) v(outp) v(top) i(vdd)

@@ -1,18 +1,9 @@
 startup: every self-biased block reaches its operating point after a real supply ramp (transistors)
-* The whole circuit (rodeo_top) with the 50 ohm source and the board's 1 nF coupling capacitors and
-* 250 fF loads; the supply ramps from 0 to vdd in 200 ns; the clock generator is held in reset with
-* its clock stopped (architecture, benches: startup). The intended operating point is solved first,
-* at full supply with every reference conducting (the same deck's .op, whose DC supply is vdd); then
-* the transient starts from the unpowered circuit (its own initial point has the ramp at 0 V).
-* benches/settle.py takes, for every monitored node, the last instant it lies more than 5 mV from
-* that operating point; a node that ends the run outside 5 mV fails the row (second design review,
-* case 1: a reference left in its zero-current state must not pass).
-* Monitored: the bias block's reference and cascode nodes and its outputs, vx, vcmref, amp_a's
-* inputs, outputs and PMOS gates, the tia's inputs, outputs, bias and PMOS gates, fbgm's gates and
-* bias, dcore's bus biases and servo nodes, bb's common-gate bias and gm reference. The clock
-* generator is held in reset, so fs is high: every coupling bias resistor is shorted. Not
-* monitored: iout and bb, the frozen canceler loop's nodes, whose DC in reset is that of one held
-* slot and not an operating point of the running circuit.
+* rodeo_top with the 50 ohm source, 1 nF board capacitors and 250 fF loads; supply 0 -> vdd in
+* 200 ns; clock stopped and reset held, so fs is high (architecture, benches: startup).
+*   op    the intended operating point, at full supply with every reference conducting
+*   tran  3 us from the unpowered circuit; benches/settle.py: per node, the last instant more than
+*         5 mV from the op; a node still outside at the end fails (second design review, case 1)
 .include ../cells/rodeo_top.spice
 .options reltol=1e-4 method=gear klu
 vdd vdd 0 dc {vdd} pwl(0 0 200n {vdd})
@@ -29,6 +20,8 @@ clp outp 0 250f
 cln outn 0 250f
 xtop inp inn outp outn clk mode en rst_n vdd 0 rodeo_top
 .control
+* monitored: bias, vx, vcmref, amp_a, tia, fbgm, dcore's buses and servo, bb's CG bias and gm
+* reference; not iout and bb (in reset their DC is one held slot's, not an operating point)
 op
 wrdata startup_op.dat v(xtop.xcore.xbias.ng) v(xtop.xcore.xbias.pg) v(xtop.xcore.xbias.np)
 + v(xtop.xcore.xbias.vcn) v(xtop.xcore.xbias.vcp) v(xtop.xcore.vx) v(xtop.xcore.ibdc)

@@ -1,15 +1,9 @@
 tia_stab: the tia's loop gain, its closed-loop transimpedance in both modes, the RF*CF pole (schematic)
-* upmix + tia + fbgm fed from the bias block; clock frozen in the ckp half of slot 0 (ckp, up0, un0
-* at vdd, the rest at 0), bb[j] at vcmref; fbgm drives the vout stand-in (80 ohm rppd to vdd/2 and
-* 1 pF per side); fs = 0.
-* Loop gain: the p-side loop is broken between top (the driver, which keeps the fbgm load) and fbp;
-* Tian: Tv = -v(top)/v(fbp) with vi = 1, Ti = i_x/i_y with ii = 1, T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* The feedback network's admittance Y = i(vi)/(v(fbp) - v(xip)) in the same run gives RF (CF is the
-* inverter's own Cgd, inside the probe: the RF*CF pole shows as zt's -3 dB frequency, from 30 MHz).
-* Closed loop: an AC current into the upmix output node; zt = v(top)/i(tip pin), at fLO, 3fLO, 5fLO
-* in mode 0 and mode 1, magnitude and phase (0 deg = inverting, as the loop needs), and the
-* mode-1 cut: the extra loss of 5fLO against 3fLO over mode 0; zt at fLO -+ 40 MHz (the DC servo's
-* high-pass shows below fLO).
+* upmix + tia + fbgm on the bias block; ckp, up0, un0 at vdd, the rest at 0; bb[j] at vcmref; fbgm
+* into the vout stand-in (80 ohm rppd to vdd/2 and 1 pF a side); fs = 0.
+*   ac1, ac2  p-side loop broken between top (the driver, with the fbgm load) and fbp: T, pm, RF
+*   ac3, ac4  current into upmix's output node, mode 0 then 1: zt = v(top)/i(tip) at fLO, 3fLO,
+*             5fLO and fLO -+ 40 MHz (0 deg = inverting, as the loop needs)
 vsup vdd 0 {vdd}
 xbias vdd 0 ibup ibtia ibdc ibbb iba ibf vx bias
 xldc ibdc ibdc 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
@@ -82,6 +76,7 @@ let pm = 180 + ph_ugf
 let ugf_ghz = ugf_hz/1e9
 echo "pm_deg = $&pm"
 echo "ugf_ghz = $&ugf_ghz"
+* RF from the feedback admittance; CF (the inverter's Cgd) sits inside the probe
 let yf = -ac1.i(vi)/(ac1.v(fbp) - ac1.v(xtia.xip))
 let rf = 1/real(yf)
 meas ac rf_ohm find rf at=1e6
@@ -113,6 +108,7 @@ foreach m 0 1
   meas ac pl find ztp at=22.5e6
   meas ac zh find ztm at=102.5e6
   meas ac ph find ztp at=102.5e6
+  * fLO -+ 40 MHz: the DC servo's high-pass shows below fLO
   let dlh = 20*log10(zl/zh)
   let r53 = 20*log10(z5/z3)
   echo "zt_flo_ohm_m{$m} = $&zlo"
@@ -124,11 +120,13 @@ foreach m 0 1
   echo "zt_ph_22m5_deg_m{$m} = $&pl"
   echo "zt_ph_102m5_deg_m{$m} = $&ph"
   echo "zt_22m5_vs_102m5_db_m{$m} = $&dlh"
+  * the RF*CF pole: zt's -3 dB frequency from its 30 MHz value
   let zlim = z1m/sqrt(2)
   meas ac f3 when ztm=zlim fall=1
   let f3m = f3/1e6
   echo "zt_f3db_mhz_m{$m} = $&f3m"
 end
+* mode-1 cut: the extra loss of 5fLO against 3fLO over mode 0
 let cut = ac4.r53 - ac3.r53
 echo "mode1_cut_db = $&cut"
 .endc

@@ -1,15 +1,9 @@
 up_lin: upmix input range, the cells' incremental gm against a baseband swing or offset (schematic)
-* upmix + tia + fbgm fed from the bias block; clock frozen in the ckp half of slot 0: path 6 (both
-* cells) feeds tip, path 2 (both cells) feeds tin. All bb at vcmref except as swept:
-*   sweep 1: bb6 = vcmref + v, v from -150 to +150 mV: one path's cells alone; their
-*            incremental transconductance into tip, d i(tip)/dv, against its value at v = 0
-*   sweep 2: bb6 = vcmref + v/2, bb2 = vcmref - v/2: a pair's differential offset v (DR18 and the
-*            second review's case 4); the pair's incremental differential transconductance
-*            d (i(tip) - i(tin))/dv against its value at v = 0
-* In sweep 2, bb2 follows bb6 in antiphase through a unity-gain stimulus source (bench stimulus).
-* Prints the change at +-50 and +-100 mV (k10, k20, k40, k50: -100, -50, +50, +100 mV for the cell;
-* k30, k35, k45, k50: -100, -50, +50, +100 mV for the pair), and the offsets at which the pair's transconductance
-* has moved by 10 % (the input range against baseband offsets).
+* upmix + tia + fbgm on the bias block; clock frozen in the ckp half of slot 0: path 6 (both cells)
+* feeds tip, path 2 tin; every bb at vcmref except as swept.
+*   sweep 1  bb6 = vcmref + v, -150 to +150 mV: one path's d i(tip)/dv against v = 0
+*   sweep 2  bb6 = vcmref + v/2, bb2 = vcmref - v/2 (ebb2): a pair's offset v (DR18, second review's
+*            case 4); d (i(tip) - i(tin))/dv against v = 0
 vsup vdd 0 {vdd}
 xbias vdd 0 ibup ibtia ibdc ibbb iba ibf vx bias
 xldc ibdc ibdc 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
@@ -59,6 +53,7 @@ let g0 = g[30]
 let gr = g/g0 - 1
 let x = abs(g0)/7*1e3
 echo "cell_g_unit_ms = $&x"
+* k10, k20, k40, k50: v = -100, -50, +50, +100 mV
 foreach k 10 20 40 50
   let x = gr[{$k}]*100
   echo "cell_dg_pct_k{$k} = $&x"
@@ -70,11 +65,12 @@ let idf = i(vmtp) - i(vmtn)
 let vv = 2*(v(bb6) - v(vcmref))
 let gd = deriv(idf)/2
 let gdr = gd/gd[40] - 1
+* k30, k35, k45, k50: v = -100, -50, +50, +100 mV
 foreach k 30 35 45 50
   let x = gdr[{$k}]*100
   echo "pair_dg_pct_k{$k} = $&x"
 end
-* offsets where the pair's transconductance has moved by 10 %
+* offsets where the pair's transconductance has moved by 10 %: its range against baseband offsets
 let rp = 0.4
 let rn = -0.4
 let k = 41

@@ -1,15 +1,10 @@
 up_path: up path gain, baseband pattern to top at fLO, mode 0, fclk = 500 MHz (schematic)
-* upmix + tia + fbgm fed from the bias block, clock and phases from benches/inc/phases_k1_500.inc
-* (kit buffers, real edges). bb[j] = vcmref + B*cos(-j*45 deg), B = 10 mV, each through a 10 kohm
-* rppd with 16 pF on the node (bb's output node); vcmref comes from a first .op. fbgm drives the
-* vout stand-in: 80 ohm rppd to vdd/2 and 1 pF per side. fs = 0, mode = 0.
-* Window: two LO periods, 160-192 ns, after the tia's DC servo has taken the clock-start step (~150 ns);
-* single-bin DFT at fLO (and 3, 5, 7 fLO of the tip current). top_drift_mv: mean top over 160-192 ns
-* against 128-160 ns (the servo's tail).
-*   g_uu      = |I_tip(fLO)| / (13.6*B)                per unit, into the tia's tip pin
-*   alpha_rf  = |V_top(fLO)| / |I_tip(fLO)|
-*   up gain   = |V_top - V_ton| / (2*B) at fLO (dB), and its phase against the pattern
-*   gm_f      = |I_outp(fLO)| / |V_top(fLO)|, each block's mean supply current
+* upmix + tia + fbgm on the bias block, phases from benches/inc/phases_k1_500.inc (kit buffers).
+* bb[j] = vcmref + B cos(-j 45 deg), B = 10 mV, through 10 kohm rppd with 16 pF (bb's node); vcmref
+* from a first .op; fbgm into the vout stand-in (80 ohm rppd to vdd/2 and 1 pF a side); fs = 0.
+*   [128,160] ns  the tia's DC servo's tail (top_drift_mv against the next window)
+*   [160,192] ns  after the servo has taken the clock-start step (~150 ns): single-bin DFT at fLO
+*                 (and 3, 5, 7 fLO of the tip current)
 .param vcmb = 0.8 bamp = 10m
 vsup vdd 0 {vdd}
 vsu vddu vdd 0
@@ -86,6 +81,8 @@ let pit = 2*(nm1*mean(m*itp*c1) - j(nm1*mean(m*itp*s1)))
 let pvd = 2*(nm1*mean(m*vtd*c1) - j(nm1*mean(m*vtd*s1)))
 let pvt = 2*(nm1*mean(m*vtp*c1) - j(nm1*mean(m*vtp*s1)))
 let pio = 2*(nm1*mean(m*iop*c1) - j(nm1*mean(m*iop*s1)))
+* g_uu = |I_tip| / (13.6 B) per unit; alpha_rf = |V_top| / |I_tip|; up gain = |V_top - V_ton| / 2B
+* and its phase against the pattern; gm_f = |I_outp| / |V_top|
 let guu = mag(pit)/(13.6*b)*1e3
 let arf = mag(pvt)/mag(pit)
 let gain = 20*log10(mag(pvd)/(2*b))
@@ -109,6 +106,7 @@ let x = nm1*mean(m*itp)*1e6
 echo "i_tip_dc_ua = $&x"
 let x = nm1*mean(m*vtp)
 echo "top_dc_v = $&x"
+* top_drift_mv: mean top over [160,192] against [128,160] (the servo's tail)
 let x = (nm1*mean(m*vtp) - $tearly)*1e3
 echo "top_drift_mv = $&x"
 let x = -nm1*mean(m*i(vsu))*1e3

@@ -1,13 +1,10 @@
 up_path3: up path gain, baseband pattern to top at 3fLO, mode 1, fclk = 500 MHz (schematic)
-* upmix + tia + fbgm fed from the bias block, clock and phases from benches/inc/phases_k3_500.inc
-* (kit buffers, real edges). bb[j] = vcmref + B*cos(-j*45 deg), B = 10 mV, each through a 10 kohm
-* rppd with 16 pF on the node (bb's output node); vcmref comes from a first .op. fbgm drives the
-* vout stand-in: 80 ohm rppd to vdd/2 and 1 pF per side. fs = 0, mode = 1 (the tia's 5fLO cut in).
-* Window: two LO periods, 160-192 ns, after the tia's DC servo has taken the clock-start step (~150 ns); single-bin DFT at 3fLO (and fLO, 5fLO, 11fLO of the tip current).
-*   g_uu3     = |I_tip(3fLO)| / (13.6*B)               per unit, into the tia's tip pin
-*   alpha_rf3 = |V_top(3fLO)| / |I_tip(3fLO)|, the 5fLO image at top against 3fLO
-*   up gain   = |V_top - V_ton| / (2*B) at 3fLO (dB), and its phase against the pattern
-*   each block's mean supply current
+* upmix + tia + fbgm on the bias block, phases from benches/inc/phases_k3_500.inc (kit buffers).
+* bb[j] = vcmref + B cos(-j 45 deg), B = 10 mV, through 10 kohm rppd with 16 pF (bb's node); vcmref
+* from a first .op; fbgm into the vout stand-in (80 ohm rppd to vdd/2 and 1 pF a side); fs = 0,
+* mode = 1 (the tia's 5fLO cut in).
+*   [160,192] ns  after the tia's DC servo has taken the clock-start step (~150 ns): single-bin DFT
+*                 at 3fLO (and fLO, 5fLO, 11fLO of the tip current)
 .param vcmb = 0.8 bamp = 10m
 vsup vdd 0 {vdd}
 vsu vddu vdd 0
@@ -79,6 +76,8 @@ let pit = 2*(mean(itp*c1) - j(mean(itp*s1)))
 let pvd = 2*(mean(vtd*c1) - j(mean(vtd*s1)))
 let pvt = 2*(mean(vtp*c1) - j(mean(vtp*s1)))
 let pio = 2*(mean(iop*c1) - j(mean(iop*s1)))
+* g_uu3 = |I_tip| / (13.6 B) per unit; alpha_rf3 = |V_top| / |I_tip|; up gain = |V_top - V_ton| / 2B
+* and its phase against the pattern; all at 3fLO
 let guu = mag(pit)/(13.6*b)*1e3
 let arf = mag(pvt)/mag(pit)
 let gain = 20*log10(mag(pvd)/(2*b))
@@ -89,6 +88,7 @@ echo "alpha_rf3_ohm = $&arf"
 echo "up_gain3_db = $&gain"
 echo "up_phase3_deg = $&ph"
 echo "tia_phase3_deg = $&tph"
+* the 5fLO image at top against 3fLO
 let c5 = cos(5*w0*time)
 let s5 = sin(5*w0*time)
 let pv5 = 2*(mean(vtd*c5) - j(mean(vtd*s5)))

@@ -1,5 +1,4 @@
-* bb: baseband of rodeo-null's down path: 8 common-gate inputs on a gm reference, 1/8 PMOS mirrors
-* into RC low-pass pairs, common-mode current cancellation and CMFB on each pair, en switches
+* bb: baseband of rodeo-null's down path (CG inputs, 1/8 mirrors, RC pairs with CMFB, en switches)
 .subckt bb iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 en
 + vcmref cma0 cma1 cma2 cma3 cmb0 cmb1 cmb2 cmb3 ibbb vx vdd vss zb=2.2k
 * Z_b = M (RH || ro), M = 1/8, ro ~ 55 kohm; fb = 1/(2 pi 2 (RH || ro) (CF + CG/2)) = 0.78 MHz at tt

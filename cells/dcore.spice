@@ -63,7 +63,7 @@ xcpp gpp outp cap_cmim w=36.5u l=36.5u                      ; 2 pF against 17 x 
 xcpn gpn outn cap_cmim w=36.5u l=36.5u
 xrbpp gpp vbp vss rppd w=0.5u l=48.4u b=0                   ; 25 kohm: ~ 3 MHz
 xrbpn gpn vbp vss rppd w=0.5u l=48.4u b=0
-* ---- Gm cells and switch bank: XGN/XGP Gm devices, XRTP/XRTN re-timing (gates ckp/ckn),
+* ---- Gm cells and switch bank ----
 * ---- cell 1: 5a on outp (5 units) ----
 xgn1 x1 gnp vss vss sg13_lv_nmos w=90u l=0.13u ng=50        ; 18u/0.13u a unit as two 9u halves (common centroid), ~ 46 uA tt, gm/ID ~ 18
 xgp1 x1 gpp vdd vdd sg13_lv_pmos w=35u l=0.13u ng=10         ; 7u/0.13u a unit, I_p = I_n at vx (servo)

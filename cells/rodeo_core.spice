@@ -1,10 +1,6 @@
-* rodeo_core: the canceler's analog core, every block as transistors; wiring only (not a listed cell).
-* The blocks' own files say what each does. Ports that rodeo_top joins (the stab bench breaks them
-* with Tian probes instead): rfp/rfn to inp/inn (amp_a's loop), fbop/fbon to outp/outn (fbgm's
-* outputs: the canceler's common-mode loop), fbp/fbn to top/ton (the tia's loop), cmb[k] to cma[k]
-* (bb pair k's CMFB loop). The clock lines come from the clock generator (rodeo_top) or, in the
-* stab bench, from kit buffers frozen in one slot; fs from the fast-settle timer (rodeo_top), mode
-* from the pin.
+* rodeo_core: the canceler's analog core, as transistors (wiring only; not a listed cell)
+* loop joints left open (rodeo_top joins them, stab probes them): rfp/rfn - inp/inn,
+* fbop/fbon - outp/outn, fbp/fbn - top/ton, cmb[k] - cma[k]
 .subckt rodeo_core inp inn outp outn rfp rfn fbop fbon top ton fbp fbn cma0 cma1 cma2 cma3 cmb0 cmb1
 + cmb2 cmb3 en ckp ckn rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 up0 up1 up2
 + up3 up4 up5 up6 up7 un0 un1 un2 un3 un4 un5 un6 un7 fs mode vdd vss
@@ -18,8 +14,7 @@ xu bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 tip tin ckp ckn up0 up1 up2 up3 up4 up5 up6 u
 + un4 un5 un6 un7 ibup vcmref vdd vss upmix
 xt tip tin top ton fbp fbn ibtia mode fs vdd vss tia
 xf top ton fbop fbon ibf fs vdd vss fbgm
-* estimated wire loads of the phase lines between the clock generator and the two mixers (~150 um
-* of Metal2 each, ~0.1 fF/um); the blocks carry their own inner wires
+* ---- phase-line wires, clock generator to the mixers: ~150 um of Metal2, ~0.1 fF/um ----
 xcw_rp0 rp0 vss cparasitic c=15f
 xcw_rp1 rp1 vss cparasitic c=15f
 xcw_rp2 rp2 vss cparasitic c=15f

@@ -4,11 +4,11 @@ Design review table
 The project's one review table: every finding of *Design review of the plan* (DR1-DR10), of its
 review of the first circuit (DR11-DR18) and of the fixes (DR19-DR23), and the four cases of the
 second review of the plan. Each row gives the failing case, its severity, the fix (or the reason
-for none), the test or run that covers it, and its state after the dcore layout issue. Whole-circuit
+for none), the test or run that covers it, and its state after the drawn core. Whole-circuit
 figures are given extracted (dcore drawn and extracted, the rest schematic: run H, the clean-clone
 CI of b037ff4) and schematic (run G, the CI of 91aa40a, the circuit before the drawn core); block
 figures are schematic from ``signoff sim signoff/rodeo.toml BENCH --corner C`` of 2026-12-21 on the
-corners issue's circuit unless the row says otherwise. The README names each run. "CI" means the
+corners redesign's circuit unless the row says otherwise. The README names each run. "CI" means the
 row runs in ``.ci/run`` at every corner it names.
 
 Severity: **high** stops the notch or a locked row at some corner; **medium** costs a locked row's
@@ -71,7 +71,7 @@ margin or a figure of the plan; **low** costs time or a record.
        ``gain40_ss_cold``; ``gain40_400``
      - open: the whole loop's phase at fLO is -11 to -46 deg (run H; run G -24 to -55) against
        the plan's 15, and L at tt (37.9 dB; run G 35.3) exceeds the plan's 40 (README, loop
-       table); model peaking not built (third issue)
+       table); model peaking not built (the real-number model)
    * - DR7
      - a re-timing lag window proportional to the period cannot hold over corners
      - high
@@ -177,7 +177,7 @@ margin or a figure of the plan; **low** costs time or a record.
      - ``blocker`` (tt)
      - open: the small tone loses 1.28 dB at tt with the extracted core (schematic 1.24; first
        circuit 2.4; limit 1), depth 27.3 dB at that level (schematic 27.6); four attempts in
-       *Design failures met*, corners issue 8 and 9 (pending blocker-tt)
+       *Design failures met*, corners redesign 8 and 9 (pending blocker-tt)
    * - DR19
      - split AC-coupled gates on amp_a leave inp's DC to RF (1.2 us)
      - high
@@ -226,7 +226,7 @@ margin or a figure of the plan; **low** costs time or a record.
      - a model that compresses only A and fbgm
      - high
      - every block's large-signal curve into the model
-     - the model (third issue)
+     - the real-number model
      - not built (pending model)
    * - case 3
      - nothing checks the clock generator's re-timing window

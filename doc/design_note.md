@@ -1,6 +1,6 @@
-# Design note: the corners issue (schematic)
+# Design note: the corners redesign (schematic)
 
-Why each block of rodeo-null is built as it is after the corners issue. Figures are schematic,
+Why each block of rodeo-null is built as it is after the corners redesign. Figures are schematic,
 from the block benches named (`signoff sim signoff/rodeo.toml BENCH --corner C`, 2026-12-21) unless
 a line says otherwise; the README's block table gives them per corner. Findings DRn are those of
 *Design review of the plan* and its reviews of the first circuit.
@@ -87,6 +87,8 @@ counter in the clock generator would have cost 180 MOS (four dfrbpq and their lo
 after the input's own DC tail (see "Loop speed").
 
 ## Windows (DR13)
+An AC sweep of an N-path loop means nothing, so every whole-circuit transfer figure is a single-bin
+DFT of a transient over whole periods of each frequency it reads (benches/dft.py).
 The notch post splits each window into halves of whole LO periods and refuses a window whose
 figure moves between them: 0.5 dB for the residual (on) and the open loop (off), a tenth of the
 residual for the leak, and a drift of the mean that puts more than a tenth of the figure into the
@@ -118,7 +120,7 @@ tia's RF 0.94 -> 1.4 kohm with Z_b 2.2 -> 1.47 kohm, the same L on paper with bb
 and 26.2 at ss_hot, and notch3 was no longer stationary (0.93 dB between its halves) with the
 tia's extra lag at 3fLO. Taking it needs ROT3 swept again and the slow corners' loop gain back,
 which is upmix's g_uu held (DR22). A fourth, on upmix's range itself (*Design failures met*,
-corners issue 9): 38 % of each cell's current through its switches in place of 22 %, with wider
+corners redesign 9): 38 % of each cell's current through its switches in place of 22 %, with wider
 switches, reads 0.80 dB at tt, but with the clock running the up path loses 28 % of g_uu at
 ss_hot (the switch node climbs in the gaps and zero slots, where the clamp takes signal), the
 loop 19.5 dB there, and the wider switches cost the re-timing margin. The range wants the zero
@@ -129,9 +131,10 @@ The tone-free fLO at vout under mismatch comes from each bb pair's differential 
 (referred to iout). It sits inside the loop like an input at fLO, and the loop settles where the
 down path cancels it: leak ~ I_e / G_dn, whatever L is, while the tone's residual falls as 1/L.
 With I_e ~5.5 uA rms and G_dn ~3 mS the leak is -49 to -51 dBV against a residual of -54 to -57
-dBV: 5 dB above it, not the 15 dB below that the issue asks. Getting there by matching alone
-needs I_e below ~0.9 uA (about 40 times the matched devices' area); the rejection itself is read
-with the leak subtracted and is met (33-39 dB on CI's samples). Listed (pending leak-mm).
+dBV: 5 dB above it, not the 15 dB below that the corners redesign set out to reach. Getting there
+by matching alone needs I_e below ~0.9 uA (about 40 times the matched devices' area); the
+rejection itself is read with the leak subtracted and is met (33-39 dB on CI's samples). Listed
+(pending leak-mm).
 
 
 ## The drawn core (dcore layout; DR17)

@@ -4,7 +4,7 @@ Each failure met while designing rodeo-null: symptom, cause, fix. Figures are fr
 (before the drawn core) unless the section says extracted, and name the bench and corner that
 showed them. Newest at the end of each block's list.
 
-## Whole circuit (lead)
+## Whole circuit (first circuit)
 
 1. **Notch run over its time budget.** Symptom: the first notch run (416 ns, gear, reltol 1e-4) had
    not finished after 40 minutes and signoff stopped it. Cause: 88 accepted time points a
@@ -53,19 +53,19 @@ showed them. Newest at the end of each block's list.
    12.6 dB). Three runs fit the loop through 3fLO itself at only L0 = 2.2 with images r = 0.55
    (README, loop measurements): the depth rests on the 5fLO image, which is still open (DR6).
 9. **Frozen canceler loop turned positive during reset.** Symptom: in a start-up run with a 4 %
-   source asymmetry the circuit broke into a +-300-400 mV differential oscillation (found by the
-   bb helper). Cause: the clock generator's half-slot latches had no reset, so with rst_n low and
-   the clock stopped rn/un could hold phases four slots away from rp/up (rn6 with un2 was seen):
-   the frozen down and up patterns then have opposite signs. Fix: the latches take the internal
-   reset (dlhrq), so all four groups hold phase 0 in reset; cost 808 MOS against 758 and 4 ps of
-   the ss_hot re-timing margin (95.8 ps: retime_margin pending).
+   source asymmetry the circuit broke into a +-300-400 mV differential oscillation (found while
+   bb was first cut). Cause: the clock generator's half-slot latches had no reset, so with rst_n
+   low and the clock stopped rn/un could hold phases four slots away from rp/up (rn6 with un2 was
+   seen): the frozen down and up patterns then have opposite signs. Fix: the latches take the
+   internal reset (dlhrq), so all four groups hold phase 0 in reset; cost 808 MOS against 758 and
+   4 ps of the ss_hot re-timing margin (95.8 ps: retime_margin pending).
 10. **stab's ss_cold operating point by the transient fallback.** Symptom: signoff noted that an
    operating point of the stab bench converged only by ngspice's transient fallback (ss_cold).
    Fix: KLU; the operating point then converges directly, to the same figures.
 11. **A figure-like error line.** Symptom: benches/dft.py's error text "unknown mode k = 2" would
    read as a figure. Fix: error texts never hold " = ".
 
-## Down path (dcore, bb, bias; first cut by a helper)
+## Down path (dcore, bb, bias; first cut)
 
 1. vx sat 48 mV high: bb's replica CG source ran ~8 uA over its sink (an L = 0.3 um NMOS at 0.55 V
    VDS draws more than one at vx). Fix: cascode MCC gated by vcg so MB3 sits at vx.
@@ -80,7 +80,7 @@ showed them. Newest at the end of each block's list.
 6. g_u 1.26 mS at 120 uA a unit. Fix: 150 uA a unit, 1.37 mS.
 7. CG Zin 102 ohm with no cell attached. Fix: CG 460 um at 430 uA (97 ohm).
 
-## Up path (upmix, tia, fbgm; first cut by a helper)
+## Up path (upmix, tia, fbgm; first cut)
 
 1. Large top offset (-33 to -67 mV): a plain diode reference put 10-18 % error on the conveyor's
    sink and source (NMOS gm/gds ~17 at 0.25 V). Fix: the reference sits under a common-gate
@@ -94,7 +94,7 @@ showed them. Newest at the end of each block's list.
 5. TIA transimpedance -3 dB at 138 MHz, -29 deg at fLO (fbgm's 3.4 pF input on the inverter).
    Fix: inverter current x1.25, CF 1.0 -> 0.8 pF (not yet enough at the slow corners).
 
-## bb common-mode cancellation (helper)
+## bb common-mode cancellation (first cut)
 
 1. CMFB tail in triode with the real vcmref (0.726 V tt): the PMOS pair's tail sat at cms + VSG.
    Fix: an NMOS pair.
@@ -105,7 +105,7 @@ showed them. Newest at the end of each block's list.
    waits for vcg. Fix: tails from MNB and start-up followers MSU on each node.
 5. Halving CG to 8 pF made the startup bench abort at 54 ns: kept 16 pF.
 
-## Clock generator (helper)
+## Clock generator (first cut)
 
 1. About 1 080 MOS estimated with per-line latches. Fix: decode after the registers.
 2. 864-882 MOS with a rotation (abc minimised Liberty area). Fix: a Liberty with MOS counts as
@@ -124,17 +124,17 @@ showed them. Newest at the end of each block's list.
    then also closes earlier, away from the flops' change): 171.6 / 139.3 / 147.7 / 108.5 ps at
    tt / ss_hot / ss_cold / ff_cold (clk_margin, schematic, 2026-12-20).
 
-## Corners issue (lead)
+## Corners redesign
 
 1. **The first circuit's notch read while it still settled.** Symptom: with the notch post's
    stationarity check (DR13), the first circuit's own tt run (windows moved after the fast-settle
    pulse, 2026-12-20) was refused: its residual at fLO still crept 0.9 dB across the on window
    (-49.5 to -48.7 dBV per LO period from 272 to 336 ns), and under mismatch the leak window's mean
-   drifted 0.14-0.77 of the residual's size into the bin. Cause: slow nodes (DR13). Fix: this
-   issue's circuit; the post now refuses such windows.
+   drifted 0.14-0.77 of the residual's size into the bin. Cause: slow nodes (DR13). Fix: the
+   corners redesign's circuit; the post now refuses such windows.
 2. **ss_cold operating point lost in the whole circuit.** Symptom: the notch deck's operating
    point at ss_cold failed (gmin and source stepping, then "timestep too small" in the transient
-   fallback) with the blocks half-way through this issue's redesign (integration run, 00:25).
+   fallback) with the blocks half-way through the corners redesign (integration run, 00:25).
    Cause: bias's cascode bias vcn was fed from the core and had its own zero-current state, which
    the solver found from the cells' node sets. Fix: the cascode biases come from resistor-fed
    diodes; op_core then converges at the four locked corners.
@@ -149,10 +149,10 @@ showed them. Newest at the end of each block's list.
    the residual passed a minimum of -47 dBV at 272 ns and rose again to -37 dBV. Cause: the same
    slow pole with a loop whose phase at 3fLO is far from 0. Fix: as in 3; notch3 with ROT3 = 2
    then reads 16.7 dB with halves 0.06 dB.
-5. **Loop gain at ss_cold 25.7 dB against the issue's 26.** Symptom: the notch run at ss_cold
-   with the halved capacitance read L = 25.7 dB at -24 deg (tt 33.7, ss_hot 28.8, ff_cold 31.3).
-   Cause: upmix's g_uu is not held (-30 % at the slow corners against tt). Fix: Z_b 2.0 -> 2.2
-   kohm (fb kept): ss_cold 27.6 dB. The spread itself stays (pending loop-gain-spread).
+5. **Loop gain at ss_cold 25.7 dB against the corners redesign's 26.** Symptom: the notch run at
+   ss_cold with the halved capacitance read L = 25.7 dB at -24 deg (tt 33.7, ss_hot 28.8, ff_cold
+   31.3). Cause: upmix's g_uu is not held (-30 % at the slow corners against tt). Fix: Z_b 2.0 ->
+   2.2 kohm (fb kept): ss_cold 27.6 dB. The spread itself stays (pending loop-gain-spread).
 6. **The mismatch bench asked for one sample.** Symptom: ``make mm_range`` stopped with "--samples
    0, or 2 or more". Cause: the sign-off runs no single sample. Fix: the target runs CI's first two
    samples.
@@ -198,7 +198,7 @@ showed them. Newest at the end of each block's list.
    190.7 / 134.2 / 138.4 / 123.6 ps at tt / ss_hot / ss_cold / ff_cold (clk_margin, schematic,
    2026-12-21), clock generator 840 MOS.
 
-## Drawn core (lead, dcore layout issue)
+## Drawn core (dcore layout)
 
 Figures: extracted dcore (`make layout`; `signoff sim signoff/dcore.toml dcore_hr3`, or the whole
 circuit through signoff/rodeo.toml), 2026-12-21.
