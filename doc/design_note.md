@@ -175,3 +175,41 @@ dcore_k3`, 2026-12-21.
   capacitance.
 - Each rppd's poly piece between body and head comes out as a floating net (Rfloat, 1e15 ohm):
   Magic's reading of the kit's PCell, LVS-clean; left.
+
+## The model (model/rodeo.sv, model/bench.py)
+The real-number model is an instrument: every parameter comes from a transistor deck run at the
+same corner and seed (model/decks/), and nothing in it is set to reach a row. Figures here are from
+`signoff sim signoff/rodeo.toml model --corner C` on 2026-12-21 (the drawn core extracted, the rest
+schematic); the README gives the CI run's.
+- Half circuit, eight paths, one module a block, stepped at Tclk/32. Each step runs the blocks in
+  signal order from bb's state (bb's filter is strictly proper, so the loop needs no iteration) and
+  then commits every state. Written as event-driven modules with real ports it ran 8.3 s per 512 ns:
+  each of upmix's eight filters woke the rest of the chain; with explicit order, 3.8 s.
+- amp_a is its two-port, not a gain: the source and board capacitor, RF (gf, cf) from inp to vout,
+  cin, the inverters' gm with its measured curve, and vout's other load as a fitted admittance
+  Y_o(s). The RF feedback matters: with the canceler on, vout is held and inp carries 1.2x the
+  signal it carries with the canceler off, which a Thevenin gain and impedance would not show. The
+  in-situ vout load (fbgm, whose Cgd ties vout to the tia's output, dcore, the next stage) is not an
+  RC: Y_o(s) is a (3,3) fit from 15 MHz up, within 4-6 % at the four corners.
+- dcore: six cells, each with its gain per slot half from a frozen-slot AC of the extracted core,
+  a shared RF response (the 3 MHz bus coupling, the x node and re-timing: poles at ~2.8 MHz, 1.4
+  GHz, 12 GHz, zero at 0) and the cells' measured curve against their gate bus.
+- bb: per pair Z_b,k(s) from an AC with the clock idle: the 0.77 MHz pole, 245 MHz and 2.5 GHz
+  poles and a right-half-plane zero at ~709 MHz, which together are ~0.85 ns of delay at 30-100
+  MHz offsets; its output curve from a DC sweep.
+- upmix: a weight per path and up phase from a frozen-slot transient (eight paths at once, 1-8
+  MHz), so mismatch enters path by path; the paths' baseband response (poles at 315 MHz and 1 GHz,
+  ~0.66 ns) and the single path's curve (it clips 60 mV above its operating point: the cascode's
+  standing current runs out).
+- tia: zt(s) in situ for each mode ((4,5) and (4,6) fits, within 1.4 %); fbgm: h / Z_vout in situ.
+- Folding needs up-path errors: dcore's cells serve every path in turn, so their errors keep the
+  eight paths' LOs shifted copies of one waveform and fold nothing from fLO into m = 2..6; upmix's
+  per-path cells do.
+- Where it does not follow the transistors (tt): in fLO mode its notch is about twice as wide
+  (on - off -3.2 dB at fLO + 16 MHz against -0.4, -1.8 dB at + 23 MHz against +2.2), so its loop
+  bandwidth is about 30 MHz where the transistor transfer fits 16 MHz (DR24); in 3fLO mode it is
+  within 1 dB from 16 to 47 MHz either side. Under the -15 dBm blocker it loses 0.10 dB at fLO -+
+  37.5 MHz where the transistors lose 1.28, though its depth at that level agrees (27.7 against
+  27.3 dB): the static curves hold each block's compression about a fixed operating point, and
+  the transistors' loss must come from what moves that point under the blocker (self-bias through
+  RF, the AC couplings, the servos), which the decks do not yet measure.

@@ -13,6 +13,7 @@ the AFS mapping"; *Design review of the plan*, DR5, DR7, DR8.
 | `moslib.py` | copy of the typical Liberty with MOS counts as cell areas (the mapper minimises MOS) |
 | `v2spice.py` | gate-level Verilog to the ngspice subcircuit `clkgen` (fixed pin order), prints the MOS count |
 | `Makefile` | `make -C rtl netlist [ROT1=n1] [ROT3=n3]` writes `build/clkgen/clkgen.v`, `clkgen.spice`, `mos.txt` |
+| `flow.sh`, `flow/` | the stock OpenROAD flow (ihp-sg13g2): `make flow` prints route_violations, setup_slack_ns, hold_slack_ns and writes `build/clkgen/clkgen_routed.v`, `clkgen_routed.spice` (wire capacitance lumped) |
 | `../tests/clkgen/` | reference model, self-checking bench, reset test, DR5 sweep; `run.sh` |
 | `../benches/clk_margin.sp` | DR7 transistor bench (netlist as kit transistors, switch loads) |
 
