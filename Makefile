@@ -25,7 +25,7 @@ build/.setup:
 # The clock generator: SystemVerilog -> sg13g2_stdcell -> ngspice subcircuit (build/clkgen/).
 # The up rotation per mode (ROT1, ROT3) is rtl/Makefile's default unless given: make ROT3=2 ...
 netlist: setup
-	$(MAKE) -C rtl netlist
+	$(MAKE) -C rtl netlist routed
 
 # The clock generator through the kit's stock OpenROAD flow (rtl/flow.sh, work in build/flow/):
 # route_violations, setup_slack_ns, hold_slack_ns; build/clkgen/clkgen_routed.spice.

@@ -1,5 +1,5 @@
 clk_margin: clock generator (kit-cell netlist as transistors) with its switch loads, DR7 margins
-* The generated netlist (make -C rtl netlist) as kit cells; clk through sg13g2_buf_4, rst_n and mode
+* The routed netlist (make -C rtl routed: the stock flow's, wire capacitance lumped) as kit cells; clk through sg13g2_buf_4, rst_n and mode
 * through sg13g2_buf_1. Reset, release, eight slots or more in mode 0, mode 1 from a slot boundary,
 * eight slots or more in mode 1. Variant: signoff sim ... --at fclk=400e6.
 .param fclk = 500e6
@@ -9,7 +9,7 @@ clk_margin: clock generator (kit-cell netlist as transistors) with its switch lo
 .param tmode = {trel + 13.3 * tper}
 .param tend = {tmode + 14 * tper}
 
-.include ../build/clkgen/clkgen.spice
+.include ../build/clkgen/clkgen_routed.spice
 
 * supplies: vddc feeds the clock generator alone (its current is measured), vdd the stimulus
 vdd  vdd  0 {vdd}

@@ -1,7 +1,8 @@
 * rodeo_top: the whole IP as the benches simulate it (wiring only; not a listed cell)
 * mode 0: notch at fLO = fclk/8, 1: at 3fLO; en 0: canceler off; rst_n active low, asynchronous
 .include rodeo_core.spice
-.include ../build/clkgen/clkgen.spice
+* the clock generator as routed by the stock flow, its wire capacitance lumped (make -C rtl routed)
+.include ../build/clkgen/clkgen_routed.spice
 .subckt rodeo_top inp inn outp outn clk mode en rst_n vdd vss
 * ---- analog core, its loop joints closed ----
 xcore inp inn outp outn inp inn outp outn top ton top ton cma0 cma1 cma2 cma3 cma0 cma1 cma2 cma3 en

@@ -11,15 +11,16 @@
 //
 // Structure (lean, DR5/DR7/DR8 of the design review):
 //   rst_n, mode -> two-flop synchronisers (dfrbpq); reset asserts at once, releases on an edge.
-//   3-bit phase counter d (dfrbpq), d <= d + k, and the up phase u <= d + k - k*n_k beside it,
+//   3-bit phase counter d (dfrbp), d <= d + k, and the up phase u <= d + k - k*n_k beside it,
 //   both registered on the falling edge of clk before the slot that they code (so rp is high
 //   from about T/2 before its slot) from the same mode value: a mode change takes effect on a
-//   slot boundary, whole. With n_1 = n_3 = 0, u is d and the mapper merges them.
+//   slot boundary, whole. Up bits equal to the down bits (all with n_1 = n_3 = 0) share flops.
 //   rp/up decode the registered codes; rn/un decode copies taken half a period later by latches
 //   transparent while clk is high (the half-slot copies). A decoded 3-bit code is one-hot by
 //   construction, whatever the flops and latches hold (also at power-up), and decoding after the
 //   registers costs 6 latches in place of 32 (DR8). A decoder can glitch only when its code
-//   changes, i.e. in the half where its re-timing clock is low.
+//   changes, i.e. in the half where its re-timing clock is low; it takes each bit and its
+//   complement from the register's two outputs, so that they switch together.
 //   The storage runs on delayed copies of clk (the phase lines lag ckp/ckn by about 0.25 ns at
 //   tt, DR7); ckp/ckn come from clk directly through a cross-coupled NOR pair.
 //   Every phase line and both re-timing clocks leave through a kit driver instantiated here.
@@ -46,6 +47,9 @@ module clkgen #(
   // up offset per mode: k*n_k mod 8
   localparam logic [2:0] UOFF0 = 3'((ROT1 % 8 + 8) % 8);
   localparam logic [2:0] UOFF1 = 3'(((3 * ROT3) % 8 + 8) % 8);
+  // up bits equal to the down bits at every step: no offset has a bit at or below them
+  localparam logic [2:0] USAME = {(UOFF0 | UOFF1) == 3'd0, (UOFF0[1:0] | UOFF1[1:0]) == 2'd0,
+                                  (UOFF0[0] | UOFF1[0]) == 1'b0};
 
   // ---------------------------------------------------------------------------------------------
   // Logic clocks (kit cells): the storage runs on delayed copies of clk, so that the phase lines
@@ -86,49 +90,71 @@ module clkgen #(
   // made the up lines 0.4 ns late at ss_cold). In reset d = u = 0 (phase 0 held on both); the
   // slots after release run 0, k, 2k, ... (up: 0, k - k*n_k, 2k - k*n_k, ...).
   // ---------------------------------------------------------------------------------------------
-  logic [2:0] d, u, dn;
-  assign dn = d + (ms2 ? 3'd3 : 3'd1);
-  always_ff @(posedge clk_lb or negedge rs2)
-    if (!rs2) begin d <= 3'd0; u <= 3'd0; end
-    else      begin d <= dn;   u <= dn - (ms2 ? UOFF1 : UOFF0); end
+  logic [2:0] d, d_b, u, u_b, dn, u_n;  // u_n: the next u
+  assign dn = ~d_b + (ms2 ? 3'd3 : 3'd1);  // from Q_N: the adder's load on the earlier output
+  assign u_n = dn - (ms2 ? UOFF1 : UOFF0);
+  // Kit flops with both outputs: each decoder takes a bit and its complement from the register
+  // itself, within one small inverter of each other, and their falling edges come before the
+  // rising ones (break before make). Through a decoder inverter the complement lagged its bit by 0.2 ns
+  // at ss_hot (routed, the bit's slow edge under 14 loads): up6 glitched to full height at a
+  // 4 -> 7 step, and that inverter was on the slowest line path.
+  // An up bit equal to the down bit at every step is the down flop itself.
+  for (genvar b = 0; b < 3; b++) begin : g_reg
+    (* keep *) sg13g2_dfrbp_1 u_d (.Q(d[b]), .Q_N(d_b[b]), .CLK(clk_lb), .D(dn[b]), .RESET_B(rs2));
+    if (USAME[b]) begin : g_same
+      assign u[b] = d[b];
+      assign u_b[b] = d_b[b];
+    end else begin : g_own
+      (* keep *) sg13g2_dfrbp_1 u_u (.Q(u[b]), .Q_N(u_b[b]), .CLK(clk_lb), .D(u_n[b]),
+          .RESET_B(rs2));
+    end
+  end
 
   // ---------------------------------------------------------------------------------------------
   // Codes. The ckp-half lines decode the registered phases directly; the ckn-half lines decode a
   // copy taken by latches transparent while clk (clk_l) is high, half a period later, and closed
   // before the flops change.
   // ---------------------------------------------------------------------------------------------
-  logic [2:0] rcn, ucn;  // codes of the ckn-half lines (rn, un)
   // Reset with the internal reset, like the registers: with rst_n low and the clock stopped (the
   // start-up bench), all four groups then hold phase 0, so the frozen down and up patterns
   // agree. Unreset latches could power up four slots apart (rn6 with un2 was seen), which
-  // turns the frozen canceler loop into positive feedback.
-  always_latch
-    if (!rs2)       begin rcn = 3'd0; ucn = 3'd0; end
-    else if (clk_l) begin rcn = d;    ucn = u;    end
+  // turns the frozen canceler loop into positive feedback. Both outputs, as the flops.
+  logic [2:0] rcn, rcn_b, ucn, ucn_b;  // codes of the ckn-half lines (rn, un)
+  for (genvar b = 0; b < 3; b++) begin : g_lat
+    (* keep *) sg13g2_dlhr_1 u_r (.Q(rcn[b]), .Q_N(rcn_b[b]), .D(d[b]), .GATE(clk_l),
+        .RESET_B(rs2));
+    if (USAME[b]) begin : g_same
+      assign ucn[b] = rcn[b];
+      assign ucn_b[b] = rcn_b[b];
+    end else begin : g_own
+      (* keep *) sg13g2_dlhr_1 u_u (.Q(ucn[b]), .Q_N(ucn_b[b]), .D(u[b]), .GATE(clk_l),
+          .RESET_B(rs2));
+    end
+  end
 
   // ---------------------------------------------------------------------------------------------
   // Decoders, active low, and the line drivers (kit inverters, instantiated). rp/rn: the drawn
   // dcore's 19.4 um of switch gate + 41-61 fF of extracted wire; up/un: upmix's 27.2 um + 45 fF.
-  // rn, un (from the latches): sg13g2_inv_4. rp, up: three inverters (1, 1, 8): an inv_4 left
-  // 83 ps (rp, extracted core) and 94 ps (up) of DR7 margin at ss_hot; the middle stage small so
-  // that the decoder's glitches at a code change stay under 0.9 vdd (with inv_2 there, a 110 ps
-  // glitch on up2 and up6 reached it in mode 1 at ss, 1.32 V, -40 C).
+  // rn, un (from the latches): sg13g2_inv_4. rp, up: three inverters (1, 2, 8): an inv_4 left
+  // 83 ps (rp, extracted core) and 94 ps (up) of DR7 margin at ss_hot. The middle stage was an
+  // inv_1 while the complements came through decoder inverters (it kept their glitches under
+  // 0.9 vdd); from the registers' two outputs they glitch no more, and inv_2 is 50 ps faster.
   // ---------------------------------------------------------------------------------------------
   logic [7:0] rp_b, rn_b, up_b, un_b;
-  clkgen_dec3 u_dec_rp (.c(d),   .y_b(rp_b));
-  clkgen_dec3 u_dec_rn (.c(rcn), .y_b(rn_b));
-  clkgen_dec3 u_dec_up (.c(u),   .y_b(up_b));
-  clkgen_dec3 u_dec_un (.c(ucn), .y_b(un_b));
+  clkgen_dec3 u_dec_rp (.c(d),   .c_b(d_b),   .y_b(rp_b));
+  clkgen_dec3 u_dec_rn (.c(rcn), .c_b(rcn_b), .y_b(rn_b));
+  clkgen_dec3 u_dec_up (.c(u),   .c_b(u_b),   .y_b(up_b));
+  clkgen_dec3 u_dec_un (.c(ucn), .c_b(ucn_b), .y_b(un_b));
 
   for (genvar i = 0; i < 8; i++) begin : g_drv
     (* keep *) sg13g2_inv_4 u_rn (.Y(rn[i]), .A(rn_b[i]));
     (* keep *) sg13g2_inv_4 u_un (.Y(un[i]), .A(un_b[i]));
     logic rp_1, rp_2, up_1, up_2;  // the rp and up drivers' inner nodes
     (* keep *) sg13g2_inv_1 u_rp1 (.Y(rp_1), .A(rp_b[i]));
-    (* keep *) sg13g2_inv_1 u_rp2 (.Y(rp_2), .A(rp_1));
+    (* keep *) sg13g2_inv_2 u_rp2 (.Y(rp_2), .A(rp_1));
     (* keep *) sg13g2_inv_8 u_rp (.Y(rp[i]), .A(rp_2));
     (* keep *) sg13g2_inv_1 u_up1 (.Y(up_1), .A(up_b[i]));
-    (* keep *) sg13g2_inv_1 u_up2 (.Y(up_2), .A(up_1));
+    (* keep *) sg13g2_inv_2 u_up2 (.Y(up_2), .A(up_1));
     (* keep *) sg13g2_inv_8 u_up (.Y(up[i]), .A(up_2));
   end
 
@@ -152,12 +178,9 @@ endmodule
 // path (a mapped decoder mixed one- and two-level lines: 0.18 ns of spread at ss_cold, DR7).
 module clkgen_dec3 (
     input  logic [2:0] c,    // code
+    input  logic [2:0] c_b,  // its complement, from the same register
     output logic [7:0] y_b   // y_b[i] = 0 iff c == i
 );
-  logic [2:0] c_b;
-  for (genvar b = 0; b < 3; b++) begin : g_inv
-    (* keep *) sg13g2_inv_1 u_inv (.Y(c_b[b]), .A(c[b]));
-  end
   for (genvar i = 0; i < 8; i++) begin : g_line
     (* keep *) sg13g2_nand3_1 u_nand (.Y(y_b[i]),
         .A(i[0] ? c[0] : c_b[0]), .B(i[1] ? c[1] : c_b[1]), .C(i[2] ? c[2] : c_b[2]));

@@ -14,8 +14,11 @@ export OR_SEED       = 1
 export LIB_FILES     = $(FLOW_MOSLIB)
 export ABC_AREA      = 1
 
-# the smallest core that the platform's power grid takes
-export CORE_UTILIZATION = 50
+# a fixed core, the one that 50 % utilization gives the default rotation (ROT1 0, ROT3 2): the
+# platform's TopMetal2 straps need 54 um of width; at 50 % the smallest netlist (no rotation)
+# got 53 um (PDN-0185)
+export DIE_AREA  = 0 0 96.785 96.785
+export CORE_AREA = 17.76 18.9 79.2 75.6
 export PLACE_DENSITY    = 0.92
 
 # the cells as mapped: no port buffers, no resizing or buffering, no clock tree

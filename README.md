@@ -52,7 +52,7 @@ Every locked row of *rodeo-null: specification* (the lock, `signoff/rodeo.limits
 figure, where it comes from and the run that made it. "Extracted" = transistors with dcore drawn and
 extracted (Magic, through signoff), every other block its schematic and the clock generator as kit
 cells: this is what CI (`.ci/run`) signs off. "Schematic" = the same with dcore's schematic, from
-run G of the circuit before this issue (91aa40a: dcore with estimated wire loads, 2 um unit fingers,
+run G of the circuit before the drawn core (91aa40a: dcore with estimated wire loads, 2 um unit fingers,
 no ballast; rp lines on an inv_4); the schematic of this commit was not run whole.
 
 | row | limit | extracted (run H) | schematic (run G) | state |
@@ -79,7 +79,7 @@ no ballast; rp lines on an inv_4); the schematic of this commit was not run whol
 Run **H**: the clean-clone `bash .ci/run` of this circuit (commit b037ff4, 2026-12-21, empty HOME,
 alone on the machine): `signoff/dcore.toml` SIGNOFF PASS, `signoff/rodeo.toml` SIGNOFF OPEN (13 of
 21 spec rows passed, every other on `signoff/pending`), 34 min, exit 0; every figure that names run
-H comes from its reports. Run **G**: the clean-clone CI of 91aa40a (the circuit before this issue),
+H comes from its reports. Run **G**: the clean-clone CI of 91aa40a (the circuit before the drawn core),
 27 min; earlier runs B-F are named where they are quoted. The window checks held in run H with
 the least margin at ss_cold (notch: halves 0.44 dB) and in notch3 (0.45 dB), against the post's
 0.5 dB. Faults: the model's swapped k and N, the clock generator's wrong mode-1 step and dcore's
@@ -109,7 +109,7 @@ at the four corners (5:7:5 alone: 47.8 dB); the first layout, wired otherwise, r
 From the notch benches: the complex loop gain at fLO as the whole circuit closes it, L = off /
 (on - leak) - 1 (images included; 0 deg is negative feedback), the canceler-off gain from the
 source's EMF to the output at fLO (off window), and the closed-loop time constant (per-LO-period
-fit of the residual after the tone starts, run B, schematic). The corners issue asked L >= 26 dB
+fit of the residual after the tone starts, run B, schematic). The corners redesign aimed at L >= 26 dB
 at every corner.
 
 | corner | L at fLO (run H) | L, schematic (run G) | canceler-off gain at fLO | tau (run B) | notch | power |
@@ -123,11 +123,11 @@ at every corner.
 at +13.1 deg), 16.9 dB notch, 5fLO spur 2.5 dB above the 3fLO residual. Down gain through 3fLO
 (dcore_k3, tt): 2.41 mS at -6.6 deg extracted, 2.52 mS at -14.5 deg on this commit's schematic.
 ROT3 from all eight (`make rot3_sweep`, tt, schematic, on the
-circuit of the corners issue with Z_b 2.0 kohm, the same windows but 64 ns earlier; not rerun on
+circuit of the corners redesign with Z_b 2.0 kohm, the same windows but 64 ns earlier; not rerun on
 the extracted core): 0: -11.1 dB, 1: refused (not stationary), 2: 16.7, 3: -13.8, 4: 14.0, 5:
 refused, 6: -10.4, 7: 14.7 dB; ROT3 = 2 stays. The loop's phase at fLO, -11 to -46 deg extracted
 (-24 to -55 deg schematic), is beyond the plan's 15 deg (pending loop-phase); the RF path's own
-lag, from the block table, is -4.6 to -13.6 deg (0.2-0.6 ns; block table), within the issue's 15
+lag, from the block table, is -4.6 to -13.6 deg (0.2-0.6 ns; block table), within the corners redesign's 15
 deg.
 
 Under mismatch (run H, extracted, tt, CI's samples 1-3): notch 35.3 / 37.5 / 37.0 dB, the tone-free
@@ -162,7 +162,7 @@ that. Only the rows marked extracted were run again on the drawn core.
 Each block's bench fed from the bias block, at the four locked corners (tt / ss_hot / ss_cold /
 ff_cold). Run **F**: `signoff sim signoff/rodeo.toml bias_start amp_a fbgm_lin rfpath tia_stab
 up_path up_path3 dcore_bb up_lin --corner tt,ss_hot,ss_cold,ff_cold --schematic` (2026-12-21), on
-the corners issue's circuit (dcore with estimated wire loads and 2 um unit fingers; not rerun on
+the corners redesign's circuit (dcore with estimated wire loads and 2 um unit fingers; not rerun on
 the drawn core, whose own figures are in the section above).
 Currents stay within +-25 % of tt except where the row says so.
 
@@ -197,13 +197,13 @@ tia, 180 deg less its phase) plus fbgm into the vout node (rfpath), is -11.0 / -
 the whole loop reads -55 / -27 / -24 / -48 deg (run G), so the rest sits in the down path.
 
 
-## Crossed corners (issue 2, outside CI)
+## Crossed corners (corners redesign, outside CI)
 
 `make crossed`: the shortest bench of each block once at each crossing of *rodeo-null:
 specification*'s ranges (benches/crossed.toml): x_ss_cold_hv (ss, 1.32 V, -40 C), x_ff_hot_lv
 (ff, 1.08 V, 105 C), x_ss_hot_bcs and x_ss_cold_bcs (ss with res and cap bcs), x_ff_cold_wcs (ff
 with res and cap wcs). Runs of 2026-12-21 (`make crossed`; dcore_bb again on
-the corners issue's bb, `signoff sim benches/crossed.toml dcore_bb --corner ...`), schematic, on
+the corners redesign's bb, `signoff sim benches/crossed.toml dcore_bb --corner ...`), schematic, on
 the circuit before the drawn core; of the drawn core's changes only clk_margin at x_ss_cold_hv
 (where a decoder glitch once showed) was run again:
 
@@ -216,8 +216,8 @@ the circuit before the drawn core; of the drawn core's changes only clk_margin a
 | tia_stab: zt at fLO (ohm, deg), phase at 3fLO (deg), pm (deg) | 864, -7.5, -19.7, 77 | 706, -6.8, -18.1, 81 | 696, -6.8, -18.1, 79 | 695, -7.1, -18.1, 77 | 863, -7.8, -20.0, 80 |
 | up_path: g_uu (mS), up-path gain (dB) | 0.47, 15.1 | 0.30, **9.3** | 0.32, **9.9** | 0.42, 12.0 | 0.49, 15.4 |
 | dcore_bb: G_dn (mS), Z_b (ohm), fb (MHz), dcore / bb current (mA), CG Zin (ohm) | 2.90, 2470, 0.68, 2.3 / 3.9, 80 | 3.22, 1823, 0.96, 6.4 / 6.7, 78 | 2.91, 2019, 0.92, **8.4** / 5.8, 85 | 2.99, 2089, 0.90, 4.1 / 3.7, 87 | 2.94, 2290, 0.69, 2.4 / 4.7, 76 |
-| clk_margin: smallest re-timing margin (ps), every line as the schematic loads it (before this issue) | 181.7 | 184.0 | 143.9 | 147.1 | 119.2 |
-| clk_margin with the extracted dcore on its lines and the rp drivers of this issue | 225.1 | not run | not run | not run | not run |
+| clk_margin: smallest re-timing margin (ps), every line as the schematic loads it (before the drawn core) | 181.7 | 184.0 | 143.9 | 147.1 | 119.2 |
+| clk_margin with the extracted dcore on its lines and the drawn core's rp drivers | 225.1 | not run | not run | not run | not run |
 
 What failed: nothing stops working at a crossing (every reference starts, every loop keeps >= 76
 deg). Two figures miss: fbgm's sink 1 dB point is 4.6 mA at x_ff_hot_lv against the plan's 5.4

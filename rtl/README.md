@@ -40,20 +40,27 @@ the AFS mapping"; *Design review of the plan*, DR5, DR7, DR8.
 
 ## Structure and cost (DR8)
 
-Synchronisers, a 3-bit phase counter (d ← d + k) and the up phase beside it (u ← d + k − k·n_k,
-same mode value) in `dfrbpq_1`, registered on the falling edge of a delayed clock (with no
-rotation u equals d and is merged away). `rp`/`up` decode the registered codes; `rn`/`un` decode copies taken by `dlhrq_1` latches (reset)
-transparent while clk is high. Each decoder is 3 inverters and 8 `nand3_1`; the rp, rn and un
-line drivers are an `inv_4` each, the up lines (upmix's 27.2 um of switch gate and 45 fF of wire
-each, the heaviest) three inverters (`inv_1`, `inv_1`, `inv_8`); `ckp`/`ckn` come from a
+Synchronisers in `dfrbpq_1`; a 3-bit phase counter (d ← d + k) and the up phase beside it
+(u ← d + k − k·n_k, same mode value) in `dfrbp_1` (both outputs), registered on the falling edge
+of a delayed clock (an up bit equal to the down bit at every step shares its flop: bit 0 at the
+built rotation, all three with no rotation). `rp`/`up` decode the registered codes; `rn`/`un`
+decode copies taken by `dlhr_1` latches (reset, both outputs) transparent while clk is high.
+Each decoder is 8 `nand3_1` that take each code bit and its complement from the two outputs of
+one flop or latch (no decoder inverters); the rn and un line drivers are an `inv_4` each, the rp
+and up lines (the drawn dcore; upmix's 27.2 um of switch gate and 45 fF of wire each, the
+heaviest) three inverters (`inv_1`, `inv_2`, `inv_8`); `ckp`/`ckn` come from a
 cross-coupled `nor2_2` pair through `buf_16` drivers. Decoding
 after the registers needs 3 + 3 latches in place of 32 (about 1 080 MOS estimated for per-line
 latches) and is one-hot by construction.
 
 The rotation built in is ROT1 = 0, ROT3 = 2 (rtl/Makefile), chosen from the whole circuit's
-notch runs (project README, loop measurements): 840 MOS (132 cells: 9 dfrbpq_1, 5 dlhrq_1, 32
-nand3_1, 31 inv_1, 24 inv_4, 8 inv_8, ...; `build/clkgen/mos.txt`); 808 before the up lines' drivers were
-tapered (corners issue, DR7 with the schematic's line loads). Before the latch reset:
+notch runs (project README, loop measurements): 842 MOS (129 cells: 5 dfrbp_1, 4 dfrbpq_1,
+5 dlhr_1, 32 nand3_1, 19 inv_1, 17 inv_2, 16 inv_4, 16 inv_8, ...; `build/clkgen/mos.txt`; the
+flow's own synthesis 856); 872 before the decoders took both outputs of the registers (12
+decoder inverters, `dfrbpq_1` and `dlhrq_1`), 840 before the rp lines' drivers were tapered, 808
+before the up lines' were (corners issue, DR7 with the schematic's line loads). Other rotations
+now: 700 MOS at ROT1 = ROT3 = 0, 908 at ROT1 = 1, ROT3 = 2, 910 at ROT1 = 6, ROT3 = 1, 920 at
+ROT1 = 4, ROT3 = 3 (734, 932, 938, 952 before). Before the latch reset:
 636 at ROT1 = ROT3 = 0 (101 cells: 7 dfrbpq_1,
 3 dlhq_1, 32 nand3_1, 32 inv_4, 14 inv_1, 2 buf_16, 2 nor2_2, 1 dlygate4sd1_1, 1 buf_1,
 1 inv_2, 2 xor2_1, 1 xnor2_1, 1 o21ai_1, 1 nand2_1, 1 nor2_1; with no rotation the up register
@@ -64,13 +71,21 @@ ROT1 = 4, ROT3 = 3), against the 850 budget. Build with the rotation in use and 
 ## Figures
 
 Logic (Icarus, kit Verilog models, zero delay): `bash tests/clkgen/run.sh` gives `fails = 0`
-(RTL at 500 and 400 MHz and gate level at 500 MHz, about 3 500 checks each) and `reset_x = 0`
-(RTL and gate level), at ROT1 = ROT3 = 0 and at ROT1 = 1, ROT3 = 2; through signoff:
+(RTL at 500 and 400 MHz, the mapped and the routed netlist at 500 MHz, about 3 500 checks each)
+and `reset_x = 0` (RTL, mapped and routed), at the built rotation and at ROT1/ROT3 = 0/0, 1/2, 6/1
+and 4/3 (each with a full flow, 2026-12-21); through signoff:
 `signoff sim signoff/rodeo.toml clkgen --corner tt` (a command bench, `no_corners`).
 `bash tests/clkgen/run.sh dr5` (DR5: mode 0→1, 1→0 and the rst_n release in both modes, swept
 over one period in 10 ps steps, gate level, 1 800 points at 500 and 400 MHz): `dr5_fails = 0` at
 ROT1 = ROT3 = 0 and at ROT1 = 6, ROT3 = 1. A planted slip (`tests/faults/clkgen_mode1_step5.patch`,
-the counter stepping by 5 in mode 1) gives `fails = 6405`.
+the counter stepping by 5 in mode 1) gives `fails = 8617` (RTL 4193, mapped 2212, routed 2212).
+
+The flow (`make flow`, rtl/flow.sh, 2026-12-21, the registers with both outputs): route_violations
+0; setup slack 0.096 ns at the slow corner (ckp group 0.10, ckn group 0.10), hold slack 0.074 ns at
+the fast corner (ckn group 0.07, ckp 0.10), 5 % derate and 100 ps DR7 margins; 856 MOS routed (the
+flow's own synthesis; 842 mapped). clk_margin on the routed netlist with its wire capacitance,
+margin_min_ps: tt 203.5, ss_hot 131.7, ss_cold 129.7, ff_cold 128.4, x_ss_cold_hv 195.2; on the
+mapped netlist 180.4, 263.3, 264.2, 115.2, 170.0 (no onehot or pulse error in any run).
 
 DR7 transistor bench `benches/clk_margin.sp` (a row of the project's configuration, retime_margin,
 at every corner; the figures of the netlist now built, with the schematic's own loads on every
