@@ -9,6 +9,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 out=build/flow
 res=$out/results/ihp-sg13g2/clkgen/base
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+[ -f "$FLOW_HOME/Makefile" ] || { echo "flow.sh: no OpenROAD-flow-scripts at $FLOW_HOME" >&2; exit 1; }
 libs=$FLOW_HOME/platforms/ihp-sg13g2/lib
 kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 fail() { echo "flow.sh: $*" >&2; exit 1; }
