@@ -2,9 +2,12 @@ Design review table
 ===================
 
 The project's one review table: every finding of *Design review of the plan* (DR1-DR10), of its
-review of the first circuit (DR11-DR18) and of the fixes (DR19-DR23), and the four cases of the
-second review of the plan. Each row gives the failing case, its severity, the fix (or the reason
-for none), the test or run that covers it, and its state after the drawn core. Whole-circuit
+review of the first circuit (DR11-DR18) and of the fixes (DR19-DR23), the four cases of the
+second review of the plan, and the review of the drawn core and of the loop budget (DR24-DR32).
+Each row gives the failing case, its severity, the fix (or the reason for none), the test or run
+that covers it, and its state after the model and the clock generator's flow. Model figures are
+from ``signoff sim signoff/rodeo.toml model --corner C`` of 2026-12-21 (the same code and netlists
+as CI's run I, README). Whole-circuit
 figures are given extracted (dcore drawn and extracted, the rest schematic: run H, the clean-clone
 CI of b037ff4) and schematic (run G, the CI of 91aa40a, the circuit before the drawn core); block
 figures are schematic from ``signoff sim signoff/rodeo.toml BENCH --corner C`` of 2026-12-21 on the
@@ -214,8 +217,10 @@ margin or a figure of the plan; **low** costs time or a record.
      - medium
      - 0.15 MHz corners with rhigh, shorted by fs (fsgen: 81-128 ns pulse from the synchronised
        reset)
-     - ``fsgen`` at nine corners; ``startup``
-     - met; NF not estimated (no .noise run yet)
+     - ``fsgen`` at nine corners; ``startup``; ``noise`` (.noise, clock frozen, tt)
+     - met; the NF estimate (``benches/noise.sp``, schematic, tt, 2026-12-21; labelled an estimate:
+       ngspice has no periodic noise analysis) is 23.5 dB at 10 MHz and 21.0 dB at 200 MHz with the
+       canceler off, 25.9 / 21.0 dB with the loop closed through one frozen slot (datasheet)
    * - case 1
      - a start-up bench that a dead reference passes
      - high
@@ -226,15 +231,22 @@ margin or a figure of the plan; **low** costs time or a record.
      - a model that compresses only A and fbgm
      - high
      - every block's large-signal curve into the model
-     - the real-number model
-     - not built (pending model)
+     - ``model`` (CI, four corners): amp_a, dcore, bb, upmix, tia and fbgm each carry a curve
+       measured by its deck (``model/decks``); ``tests/test_model_fit.py``
+     - built: blocker_loss 0.19-0.46 dB over the corners (model); the model does not follow the
+       transistors' blocker loss at tt (0.10 against 1.28 dB at fLO -+ 37.5 MHz; pending
+       model-follow)
    * - case 3
      - nothing checks the clock generator's re-timing window
      - high
      - clk_margin as a row (retime_margin); flow constraints later
-     - ``clk_margin`` (CI)
-     - met with the extracted dcore on its lines (run H, >= 132.7 ps); flow constraints not
-       built (pending flow_setup)
+     - ``clk_margin`` (CI); ``flow`` (CI: the SDC times every rp/rn/up/un line against ckp/ckn
+       with 100 ps before and after, switch loads, 5 % derate)
+     - met: the routed clock generator, after its registers fed the decoders bit and complement
+       from one cell, has setup slack 0.096 ns (slow) and hold 0.074 ns (fast) (``make flow``,
+       2026-12-21) and clk_margin 128.4-203.5 ps on the routed netlist at the four corners; the
+       first routed netlist missed (setup -0.069 ns, a decoder glitch at ss_hot: *Design failures
+       met*, "Clock generator flow")
    * - case 4
      - the notch measured before the baseband offsets settle
      - high
@@ -245,3 +257,68 @@ margin or a figure of the plan; **low** costs time or a record.
        (``mm_range``, CI's samples 1-2) the uncorrected pair offsets settle to 3.5 / 12.0 mV (11.3 /
        18.0 mV at 250 ns), inside the pairs' 10 % range of +-70 to +-90 mV (``up_lin``); the
        blocker's swing on top of them is DR18 (pending blocker-tt)
+   * - DR24
+     - the canceler raises the gain it should leave alone: on - off up to +3.2 dB (fLO mode) and
+       +5.1 dB (3fLO mode) at tt, +4.2 dB at ff_cold
+     - high
+     - find the delay, bring the loop within the plan's budget (architecture, "Loop budget"): the
+       loop-budget redesign, not yet built
+     - ``model`` rows peaking and loop_pm (CI, four corners); the transistor transfer bench is
+       not built yet
+     - open: the model peaks 2.6-4.1 dB (pending peaking) with loop_pm 47.1-49.5 deg; in fLO mode
+       the model's notch is about twice as wide as the transistors' (pending model-follow)
+   * - DR25
+     - under the -15 dBm blocker the canceler compresses at the slow corners (depth 12-15.5 dB,
+       small-tone loss 1.03-1.41 dB)
+     - high
+     - the narrow loop of DR24 and upmix's range at 1.08 V: the loop-budget redesign
+     - ``blocker`` (tt, outside CI); ``model`` blocker_loss (CI, four corners)
+     - open (pending blocker-tt, model-follow): the model's depth at that level 23.7-28.4 dB and
+       loss 0.19-0.46 dB do not follow the transistors' at the slow corners
+   * - DR26
+     - with the canceler on the output carries the loop's harmonic images (7fLO -+ D 18 dB, 5fLO
+       -+ D 9 dB under the tones)
+     - low
+     - none needed for the rows: the images lie above 250 MHz for offsets under 62.5 MHz
+     - the review's transfer runs; the datasheet lists them
+     - listed in the datasheet (the review's figures; not rerun here)
+   * - DR27
+     - under mismatch draws other than CI's the output's DC still drifts through the leak window
+     - medium
+     - windows after that tail for any draw: the loop-budget redesign moves them
+     - ``notch_flo_mm`` (CI's seed); another seed not run in this work
+     - open (pending leak-mm)
+   * - DR28
+     - at the budget's edge the two-sideband transfer peaks 1.35-1.43 dB where the single-sideband
+       form reads 0.98 dB
+     - medium
+     - delay split 0.6 ns RF side, 0.6 ns baseband side; peaking checked in the two-sideband form
+     - the model's transfer (both sidebands, CI) and ``model/htm.py``
+     - open: the model's blocks show ~0.85 ns of delay in bb alone and ~0.66 ns in upmix's
+       baseband stage (*Design note*, "The model")
+   * - DR29
+     - L0 fb_eff spreads 1.45-2.6x over the corners; windows at 5 tau_cl are too short
+     - medium
+     - spread <= 1.5x (a gm servo on a switched-capacitor reference); windows >= 6 tau_cl
+     - the model's windows are refused unless their halves agree; the transistor windows as before
+     - open (the loop-budget redesign)
+   * - DR30
+     - mode 1's 5fLO image loop peaks 1.92 dB at alpha ~150 deg with r = 0.3
+     - medium
+     - r5 <= 0.2, phi0 within 15 deg, checked in the two-loop form
+     - the model's mode-1 transfer (peak1_db, CI)
+     - open: the model peaks 1.9-4.1 dB in 3fLO mode (pending peaking)
+   * - DR31
+     - a transfer fit fixes only L0 fb_eff and tau; the centre figure is L0 / (1 + sum of images)
+     - medium
+     - L0, phi0 and r from the block benches' chain; the model's centre depth beside the
+       transistors'
+     - goal model_agreement_db (CI): the model's notch at tt against notch_flo_typ
+     - met at tt (model 36.2 dB against the transistors', README); the model's open loop at
+       fLO + 1.95 MHz is 23.3 dB at -79 deg
+   * - DR32
+     - the 55 deg phase-margin row never binds: the measured circuit peaks 3.2 dB with 60 deg
+     - low
+     - the plan's bar is a two-sideband peaking margin of <= 1.2 dB; the locked loop_pm stays
+     - ``model`` peaking and loop_pm (CI)
+     - as found: the model meets loop_pm (47.1-49.5 deg) while it peaks 2.6-4.1 dB

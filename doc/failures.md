@@ -242,3 +242,37 @@ circuit through signoff/rodeo.toml), 2026-12-21.
    a whole-circuit run's MOS. Fix: scripts/pex_merge.py merges parallel fingers (w summed, ng
    counted, diffusion areas summed by side) and drops shorted dummies; signoff checks that this
    netlist matches the schematic and holds Magic's capacitance (`extracted` in the configurations).
+
+## Clock generator flow
+1. **The routed clock generator missed the re-timing window.** The first run of the stock flow
+   (every cell dont_touch, 2026-12-21): setup slack -0.069 ns at the slow corner against the 100
+   ps DR7 margins, and clk_margin on the routed netlist -1124.9 ps at ss_hot (125.4 ps with its
+   wire capacitance removed, 132.7 ps mapped). Cause: each decoder took a bit's complement through
+   an inv_1 of its own; with the wire of a bit that loads 14 inputs that complement lagged its bit
+   by ~0.2 ns at ss_hot, so at the 4 -> 7 step of mode 1 up6 (and up2) was fully selected for ~0.4
+   ns as ckp began; rn/un came ~100 ps late on the same path. Fix: registers and half-slot latches
+   with both outputs (dfrbp_1, dlhr_1), each decoder's bit and complement from one cell.
+2. **The same, with the adder on Q.** Routed ss_hot rp/up "before" margin 5.2 ps. Cause: Q drove
+   the adder, the latch and eight nand3 plus 10 fF, so the bit rose 145 ps after its complement
+   fell. Fix: the adder reads Q_N.
+3. **Then 78 ps at ss_hot (up2, up4, up0).** Cause: the inv_1 middle stage of the rp/up drivers,
+   kept from the mapped netlist's glitch fix. Fix: inv_2 there: 131.7 ps, and 842 MOS mapped (872).
+4. **CTS crashed** (signal 11) on the generated clocks, and repair stopped on dont_touch nets
+   (RSZ-3006, ODB-0373). The flow skips the clock tree on clk and keeps every cell fixed: it adds
+   only fill.
+
+## The model
+1. **8.3 s for 512 ns of model time.** Cause: blocks as event-driven modules with real ports; each
+   of upmix's eight filters woke the whole chain after it, eight times a step. Fix: explicit order
+   (rodeo.eval, rodeo.commit): 3.8 s, the same output.
+2. **A race at the step's commit.** Cause: blocks committing in the simulator's order moved their
+   outputs and so the inputs of blocks that had not committed yet. Fix: a commit phase that moves
+   no output, then the evaluation (now explicit).
+3. **amp_a as G + sC at vout missed by 27 %** (Z_vout and the loaded gain, tt). Cause: vout's
+   in-situ load is not an RC (fbgm's Cgd ties vout to the tia's output). Fix: a fitted admittance
+   Y_o(s), from 15 MHz up (below it the fit missed by 8.6 % at ss_cold).
+4. **Windows refused as drifting that were not.** Cause: halves of a window that held whole
+   periods of the window's tones but not of each half's (the blocker with tones 37.5 MHz away in
+   200 ns halves). Fix: every window sized so that each half holds whole periods of all its tones.
+5. **The loop's offsets ran past fLO** (to -60 MHz in absolute frequency) and its first crossover
+   was read off a negative frequency. Fix: offsets within +-57 MHz.
