@@ -7,10 +7,12 @@ the band around k·fLO down to baseband, low-passes it, brings it back up and su
 output as a current, so a blocker at fLO = fclk/8 (mode 0) or 3fLO (mode 1) is cancelled while the
 rest of the band passes. Both mixers are re-timed AFS harmonic-rejection mixers with 5:7:5 weights,
 and an 8-phase clock generator in SystemVerilog on sg13g2_stdcell sets the mode by the order of its
-phases; fclk runs from 400 to 500 MHz. This is the third cut: the down-converter's core (dcore) is
-drawn in common centroid by a KLayout script and simulated from its extraction; every other block
-is a hand-written transistor schematic, the clock generator its synthesised netlist of kit cells,
-all simulated as transistors.
+phases; fclk runs from 400 to 500 MHz. The down-converter's core (dcore) is drawn in common
+centroid by a KLayout script and simulated from its extraction; every other block is a hand-written
+transistor schematic; the clock generator is routed by the kit's stock OpenROAD flow and simulated
+as kit-cell transistors with its extracted wire capacitance. A real-number SystemVerilog model
+(`model/`), whose every parameter comes from transistor decks at the same corner, carries the rows
+that transistors cannot reach in CI's time. The datasheet is `doc/datasheet.md`.
 
 ```
  EMF ─25Ω─┐                          outp/outn (IP output, 250 fF a side next stage)
@@ -33,18 +35,21 @@ all simulated as transistors.
 On a machine with the tools below, from a clone:
 
     make notch     # the main job: the whole canceler's fLO notch at typical; prints rej_db
-    make test      # the tests (.ci/run calls this): model, post scripts, clock generator sweep
+    make test      # the tests (.ci/run calls this): model fits, htm, post scripts, clock generator sweep
 
-Both do all set-up (they install the Python package the tests import, build the clock
-generator's netlist, draw dcore and extract it). `make signoff` runs the whole sign-off; `bash
-.ci/run` is CI.
+Both do all set-up (they install the Python packages the tests import, build the clock
+generator's netlist and route it through the flow, draw dcore and extract it). `make signoff` runs
+the whole sign-off; `bash .ci/run` is CI. Others: `make model` (the model at typical), `make flow`
+(the clock generator's flow and its slack), `make noise` (the NF estimate), `make plots` (the
+datasheet's plots; installs matplotlib).
 
 Tools the project needs, as installed on this machine: `signoff` (the project's sign-off: its last
 line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failure is on
 `signoff/pending`; it also runs Magic and Netgen for dcore's extraction and LVS), ngspice 45 with
-the kit's OSDI models, Yosys with read_slang, Icarus Verilog, Python 3 with pytest, the klayout
-Python module (`$PYTHON_EXE`, for the kit's PCells), and the IHP SG13G2 kit under `$PDK_ROOT`
-(ihp-sg13g2).
+the kit's OSDI models, Yosys with read_slang, Icarus Verilog (the clock generator's benches and
+the model), OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` (its ihp-sg13g2 platform), Python 3
+with pytest and NumPy, the klayout Python module (`$PYTHON_EXE`, for the kit's PCells), and the
+IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
 
 ## Results
 

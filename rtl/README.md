@@ -58,7 +58,7 @@ notch runs (project README, loop measurements): 842 MOS (129 cells: 5 dfrbp_1, 4
 5 dlhr_1, 32 nand3_1, 19 inv_1, 17 inv_2, 16 inv_4, 16 inv_8, ...; `build/clkgen/mos.txt`; the
 flow's own synthesis 856); 872 before the decoders took both outputs of the registers (12
 decoder inverters, `dfrbpq_1` and `dlhrq_1`), 840 before the rp lines' drivers were tapered, 808
-before the up lines' were (corners issue, DR7 with the schematic's line loads). Other rotations
+before the up lines' were (corners redesign, DR7 with the schematic's line loads). Other rotations
 now: 700 MOS at ROT1 = ROT3 = 0, 908 at ROT1 = 1, ROT3 = 2, 910 at ROT1 = 6, ROT3 = 1, 920 at
 ROT1 = 4, ROT3 = 3 (734, 932, 938, 952 before). Before the latch reset:
 636 at ROT1 = ROT3 = 0 (101 cells: 7 dfrbpq_1,
@@ -146,7 +146,7 @@ than the down ones and switch earlier.
 8. Gate-level Icarus with `-gspecify` fails on the kit models (`ifnone` with edge paths), so the
    gate-level benches run at zero delay; the DR5 sweep therefore tests the logic's order of
    events, not real capture windows (the transistor bench covers timing).
-9. DR7 with the schematic's line loads (corners issue): the bench's 32 um and 20 fF on every line
+9. DR7 with the schematic's line loads (corners redesign): the bench's 32 um and 20 fF on every line
    were lighter than the up lines' 27.2 um and 45 fF of estimated wire; with the schematic's loads
    the up lines were fully on only 94 ps before ckp at ss_hot. Tried: inv_8 on the up lines (46
    ps: the nand3 again); inv_1, inv_2, inv_8 (134 ps, but a decoder glitch on up2/up6 in mode 1
