@@ -421,12 +421,12 @@ def crossover(ls):
 
 
 def loop_figures(m, flo):
-    """The loop opened at fbgm's output: L = -i(fbgm) / i(injected) at fLO + offsets (positive
-    offsets on odd bins 1 mod 4, negative on 3 mod 4: no image on a tone); phase margin 180 - |phase|
-    where |L| = 1, the worse side."""
+    """The loop opened at fbgm's output: L = -i(fbgm) / i(injected) at fLO + offsets within
+    +-57 MHz (positive offsets on bins 1 mod 4, negative on 3 mod 4: no image on a tone); phase
+    margin 180 - |phase| where |L| = 1, the worse side."""
     win = 4 * WIN
     dl = 2 / win
-    offs = [(4 * n + 1) * dl for n in range(8)] + [-(4 * n + 3) * dl for n in range(8)]
+    offs = [(4 * n + 1) * dl for n in range(8)] + [-(4 * n + 3) * dl for n in range(7)]
     amp = 10e-6
     tones = [(flo + x, amp, 0.7 * i) for i, x in enumerate(offs)]
     t, _, ifb = m.run(0, 1, tones, 2 * WIN, 2 * WIN + win, opened=1)

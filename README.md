@@ -54,41 +54,106 @@ IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
 ## Results
 
 Every locked row of *rodeo-null: specification* (the lock, `signoff/rodeo.limits.toml`), with the
-figure, where it comes from and the run that made it. "Extracted" = transistors with dcore drawn and
-extracted (Magic, through signoff), every other block its schematic and the clock generator as kit
-cells: this is what CI (`.ci/run`) signs off. "Schematic" = the same with dcore's schematic, from
-run G of the circuit before the drawn core (91aa40a: dcore with estimated wire loads, 2 um unit fingers,
-no ballast; rp lines on an inv_4); the schematic of this commit was not run whole.
+figure, where it comes from and the run that made it. Run **I** is what CI signs off: transistors
+with dcore drawn and extracted (Magic, through signoff), every other analog block its schematic,
+the clock generator routed by the stock flow and simulated as kit transistors with its extracted
+wire capacitance; the model rows from the model, its parameters from transistor decks at the same
+corner. Run **H** is the circuit before the model (mapped clock generator, 872 MOS).
 
-| row | limit | extracted (run H) | schematic (run G) | state |
+| row | limit | run I | run H | state |
 |---|---|---|---|---|
-| notch_flo: fLO notch, every corner | >= 18 dB | tt 38.0, ss_hot 33.6, ss_cold 28.9, ff_cold 32.8 dB | 35.4, 30.8, 27.9, 32.4 dB | met, >= 10.9 dB of margin |
-| notch_flo_typ: fLO notch at tt | >= 18 dB | 38.0 dB | 35.4 dB | met |
-| notch_flo_mm: fLO notch, CI's 3 mismatch samples | >= 18 dB | 35.3, 37.5, 37.0 dB | 35.8, 34.9, 36.9 dB | met; the leak is listed (leak-mm) |
-| notch_3flo: 3fLO notch at tt | >= 10 dB | 16.9 dB (ROT3 = 2) | 16.9 dB | met |
-| notch_3flo_stretch | >= 15 dB (stretch) | 16.9 dB | 16.9 dB | met |
-| power at tt | <= 72 mW | 47.1 mW (ss_hot 39.6, ss_cold 36.7, ff_cold 55.6) | 47.0 mW | met |
-| gain_40m_typ: gain at fLO +- 40 MHz, tt | >= 10 dB | 16.9 dB (fLO - 40 MHz; + 40 MHz 17.6) | 16.9 dB | met |
-| pm_amp_a | >= 45 deg | tt 105.3, ss_hot 100.8, ss_cold 98.6, ff_cold 107.7 | the same | met |
-| pm_tia | >= 45 deg | tt 79.9, ss_hot 79.3, ss_cold 79.1, ff_cold 60.2 | 79.8, 79.4, 79.4, 59.3 | met |
-| pm_cmfb | >= 45 deg | tt 90.9, ss_hot 90.6, ss_cold 89.9, ff_cold 92.2 | 90.9, 90.6, 90.0, 92.2 | met |
-| startup | <= 2000 ns | tt 1293, ss_hot 1863, ss_cold 1580, ff_cold 1028 ns | 1302, 1878, 1597, 1028 ns | met |
-| gain_40m, peaking, blocker_loss, loop_pm, folding | model rows | - | - | pending: the model is not built (third issue) |
-| folding_stretch, model_notch_typ; goal model_agreement_db | stretch, goal | - | - | not built (third issue) |
-| clkgen_bench: failed checks | 0 | 0 (Icarus, RTL and gate level) | 0 | met |
-| clkgen_reset: unknown outputs after reset | 0 | 0 (Icarus, RTL and gate level) | 0 | met |
-| flow_drc, flow_setup, flow_hold | 0, >= 0, >= 0 | - | - | pending: not built |
-| retime_margin (project's own row, DR7) | >= 100 ps | tt 237.0, ss_hot 132.7, ss_cold 136.6, ff_cold 152.8 ps (dcore's lines loaded by the extracted dcore) | 190.7, 134.2, 138.4, 123.6 ps (estimated loads, inv_4 on rp) | met |
-| dcore alone: hr3 (signoff/dcore.toml, own row) | >= 38 dB | tt 43.6, ss_hot 43.4, ss_cold 41.2, ff_cold 43.6 dB | tt 49.3 dB (this commit's schematic, `signoff sim ... --schematic`) | met; DRC, LVS, extraction and the layout fault pass: SIGNOFF PASS |
+| notch_flo: fLO notch, every corner | >= 18 dB | tt 37.6, ss_hot 33.9, ss_cold 26.4, ff_cold 33.0 dB | 38.0, 33.6, 28.9, 32.8 dB | met |
+| notch_flo_typ: fLO notch at tt | >= 18 dB | 37.6 dB | 38.0 dB | met |
+| notch_flo_mm: fLO notch, CI's 3 mismatch samples | >= 18 dB | 36.0, 37.6, 35.5 dB | 35.3, 37.5, 37.0 dB | met; the leak is listed (leak-mm) |
+| notch_3flo: 3fLO notch at tt (stretch 15) | >= 10 dB | 16.9 dB (ROT3 = 2) | 16.9 dB | met, stretch met |
+| power at tt | <= 72 mW | 47.2 mW | 47.1 mW | met |
+| gain_40m_typ: gain at fLO +- 40 MHz, tt | >= 10 dB | 16.8 dB | 16.9 dB | met |
+| pm_amp_a | >= 45 deg | tt 105.3, ss_hot 100.8, ss_cold 98.6, ff_cold 107.7 | 105.3, 100.8, 98.6, 107.7 | met |
+| pm_tia | >= 45 deg | tt 79.9, ss_hot 79.3, ss_cold 79.1, ff_cold 60.2 | 79.9, 79.3, 79.1, 60.2 | met |
+| pm_cmfb | >= 45 deg | tt 90.9, ss_hot 90.6, ss_cold 89.9, ff_cold 92.2 | 90.9, 90.6, 89.9, 92.2 | met |
+| startup | <= 2000 ns | tt 1290, ss_hot 1862, ss_cold 1575, ff_cold 1028 ns | 1293, 1863, 1580, 1028 ns | met |
+| gain_40m (model) | >= 10 dB | tt 16.5, ss_hot 14.6, ss_cold 14.6, ff_cold 17.6 dB | - | met |
+| peaking (model, both modes) | <= 1.5 dB | tt 4.1, ss_hot 2.6, ss_cold 3.6, ff_cold 4.0 dB | - | missed (pending peaking) |
+| blocker_loss (model) | <= 1 dB | tt 0.19, ss_hot 0.46, ss_cold 0.32, ff_cold 0.19 dB | - | met by the model; the transistors lose 1.28 dB at tt (pending blocker-tt, model-follow) |
+| loop_pm (model) | >= 45 deg | tt 47.1, ss_hot 49.5, ss_cold 48.3, ff_cold 48.5 deg | - | met |
+| folding (model, 10 samples; stretch -36) | <= -30 dB | worst -55.0 (tt sample 5) dB | - | met, stretch met |
+| model_notch_typ (model, stretch) and goal model_agreement_db | >= 18 dB; within 2 dB | 36.2 dB against 37.6: 1.4 dB | - | met |
+| clkgen_bench, clkgen_reset | 0, 0 | 0, 0 (RTL, mapped and routed) | 0, 0 | met |
+| flow_drc, flow_setup, flow_hold | 0, >= 0, >= 0 | 0; 0.096 ns; 0.074 ns | - | met |
+| retime_margin (project's own row, DR7) | >= 100 ps | tt 203.5, ss_hot 131.7, ss_cold 129.7, ff_cold 128.4 ps (routed) | 237.0, 132.7, 136.6, 152.8 ps (mapped) | met |
+| dcore alone: hr3 (signoff/dcore.toml, own row) | >= 38 dB | tt 43.6, ss_hot 43.4, ss_cold 41.2, ff_cold 43.6 dB | 43.6, 43.4, 41.2, 43.6 dB | met; DRC, LVS, the layout fault: SIGNOFF PASS |
 
-Run **H**: the clean-clone `bash .ci/run` of this circuit (commit b037ff4, 2026-12-21, empty HOME,
-alone on the machine): `signoff/dcore.toml` SIGNOFF PASS, `signoff/rodeo.toml` SIGNOFF OPEN (13 of
-21 spec rows passed, every other on `signoff/pending`), 34 min, exit 0; every figure that names run
-H comes from its reports. Run **G**: the clean-clone CI of 91aa40a (the circuit before the drawn core),
-27 min; earlier runs B-F are named where they are quoted. The window checks held in run H with
-the least margin at ss_cold (notch: halves 0.44 dB) and in notch3 (0.45 dB), against the post's
-0.5 dB. Faults: the model's swapped k and N, the clock generator's wrong mode-1 step and dcore's
-swapped gate buses (caught by LVS) are all caught (CI).
+Run **I**: the clean-clone `bash .ci/run` of commit 21f708b (2026-12-21, empty HOME): @RUNI@.
+Run **H**: the clean-clone CI of b037ff4 (the drawn core, 34 min). Earlier runs B-G are named
+where they are quoted. Faults, all planted in copies and caught in run I: the harmonic transfer
+matrix's swapped k and N (its tests), the clock generator's mode-1 step of 5 (clkgen_bench),
+dcore's swapped gate buses (LVS), amp_a's feedback resistors typed 0.72 um long (the model's
+gain_40m: 7.7 dB at tt), bias's start-up gate on vdd (startup: 3000 ns at ss_cold).
+
+## The model against the transistors
+
+`model/rodeo.sv` is the canceler in real numbers: one module a block (amp_a's two-port with its
+source, dcore's six cells, bb's four pairs, upmix's eight paths, the tia, fbgm), eight paths with
+their 5:7:5 weights as measured, Tclk/32 steps, each block with its gain, its poles (fitted
+responses) and its large-signal curve. `model/bench.py` (the command bench `model`, every corner
+and CI's ten seeds) runs the four block decks of `model/decks/` through signoff's header and
+netlist (dcore extracted), fits, writes the parameters, runs the model and prints its figures; a
+seed's run makes the folding figure alone. One run takes about 3.5 min (decks ~1 min, model ~2.5);
+a seed's 1.3 min. *Design note*, "The model", gives what each block carries and why.
+
+At tt, run I (model) against the transistors (run I unless named):
+
+| figure | model | transistors |
+|---|---|---|
+| fLO notch (the goal model_agreement_db: within 2 dB) | 36.2 dB | 37.6 dB |
+| 3fLO notch | 18.9 dB | 16.9 dB |
+| gain at fLO -+ 40 MHz (the lower) | 16.5 dB | 16.8 dB |
+| blocker bench: small tones' loss at fLO -+ 37.5 MHz, -15 dBm at fLO | 0.08 dB | 1.28 dB (run before the routed clock generator, extracted) |
+| depth at that blocker level | 28.1 dB | 27.3 dB (the same run) |
+
+Transfer, on - off (dB) at offsets (MHz) from the notch, tt, the model's (run I, interpolated on
+its 3.9 MHz grid) against the transistors' of the review of the drawn core (DR24):
+
+| offset | -47 | -39 | -31 | -23 | -16 | -8 | +8 | +16 | +23 | +31 | +39 | +47 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fLO mode, transistors | +3.1 | +2.5 | +1.7 | +0.1 | -2.6 | -7.7 | -6.2 | -0.4 | +2.2 | +3.1 | +3.2 | +3.1 |
+| fLO mode, model | +3.1 | +1.5 | -0.4 | -2.1 | -3.5 | -4.8 | -4.7 | -3.3 | -1.9 | -0.4 | +0.8 | +1.6 |
+| 3fLO mode, transistors | -0.1 | -0.6 | -1.2 | -2.1 | -2.8 | -5.4 | +2.4 | +5.1 | +2.8 | +2.1 | +1.4 | +1.1 |
+| 3fLO mode, model | -0.7 | -1.1 | -1.5 | -2.1 | -2.6 | -3.5 | -1.1 | +4.0 | +3.3 | +2.0 | +1.4 | +1.0 |
+
+The model follows in 3fLO mode from 16 MHz out (within 1.1 dB); at +-8 MHz its coarse grid
+interpolates across the notch. In fLO mode its notch is about twice as wide: the model's loop
+crosses unity ~33 MHz above fLO where the transistors' transfer fits L0 fb_eff ~ 16 MHz (DR24).
+Its blocks' chain gives L0 ~ 39 (32 dB) at tt, as the block table's does (G_dn Z_b x up path x
+gm_f Z_vout = 41); so the transistor loop shows an effective baseband pole about half bb's own
+(0.77 MHz), which no block deck shows. That, and the blocker loss the model misses, is listed
+(pending model-follow); peaking and blocker_loss on the model are therefore not promises.
+
+The loop per corner, the model's open loop at fLO + 1.95 MHz (cut at fbgm's output, run I) and
+its phase margin, beside the transistors' centre figure L = off / (on - leak) - 1, which is L0 /
+(1 + sum of images) (DR31; run H):
+
+| corner | model: L at fLO + 1.95 MHz | model: loop_pm | transistors: L at fLO (run H) |
+|---|---|---|---|
+| tt | 23.3 dB at -79.1 deg | 47.1 deg | 37.9 dB at -45.9 deg |
+| ss_hot | 21.7 dB at -78.7 deg | 49.5 deg | 33.4 dB at -11.1 deg |
+| ss_cold | 23.1 dB at -72.9 deg | 48.3 deg | 28.6 dB at -13.2 deg |
+| ff_cold | 23.6 dB at -76.8 deg | 48.5 deg | 32.7 dB at -43.4 deg |
+
+At 400 MHz (run K, model, tt): fLO notch 34.2 dB, 3fLO notch 19.6 dB, gain at fLO -+ 40 MHz 17.2
+dB, peaking 4.1 dB (fLO mode) and 1.9 dB (3fLO mode).
+
+## The clock generator's flow
+
+`make flow` (rtl/flow.sh) takes rtl/clkgen.sv through the kit's stock OpenROAD flow for
+ihp-sg13g2 (every cell kept as mapped, no clock tree: the flow adds only fill), extracts it, and
+times it with OpenSTA at the slow and the fast corner, 5 % derate, with the re-timing window of
+DR7 in the SDC (rp/up against ckp, rn/un against ckn, 100 ps before and after, each line's switch
+load). Run I: route_violations 0, setup slack 0.096 ns, hold slack 0.074 ns. The whole-circuit
+benches and clk_margin run the routed netlist with its extracted wire capacitance (278 fF in all,
+lumped a net). The first routed netlist missed by -0.069 ns, and clk_margin on it read -1125 ps
+at ss_hot: a decoder glitch (*Design failures met*, "Clock generator flow"); the registers now feed
+each decoder bit and complement from one cell. The flow takes ~80 s on 2 cores.
 
 ## dcore drawn (signoff/dcore.toml)
 

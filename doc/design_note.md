@@ -206,7 +206,7 @@ schematic); the README gives the CI run's.
   eight paths' LOs shifted copies of one waveform and fold nothing from fLO into m = 2..6; upmix's
   per-path cells do.
 - Where it does not follow the transistors (tt): in fLO mode its notch is about twice as wide
-  (on - off -3.2 dB at fLO + 16 MHz against -0.4, -1.8 dB at + 23 MHz against +2.2), so its loop
+  (on - off -3.3 dB at fLO + 16 MHz against -0.4, -1.9 dB at + 23 MHz against +2.2), so its loop
   bandwidth is about 30 MHz where the transistor transfer fits 16 MHz (DR24); in 3fLO mode it is
   within 1 dB from 16 to 47 MHz either side. Under the -15 dBm blocker it loses 0.10 dB at fLO -+
   37.5 MHz where the transistors lose 1.28, though its depth at that level agrees (27.7 against

@@ -276,3 +276,11 @@ circuit through signoff/rodeo.toml), 2026-12-21.
    200 ns halves). Fix: every window sized so that each half holds whole periods of all its tones.
 5. **The loop's offsets ran past fLO** (to -60 MHz in absolute frequency) and its first crossover
    was read off a negative frequency. Fix: offsets within +-57 MHz.
+6. **A planted fault that the faults check did not count.** bb's gate-oxide capacitors typed 1 um
+   long (the baseband pole doubled) made the model ring so that it refused its notch window at
+   three corners and printed nothing: an error, where the check wants a row to go from pass to
+   fail. Three other slips were run at tt: path 0's 2-unit upmix cell drawn as 5 units moved
+   folding from -55 to -31 dB and its 5-unit cell drawn as 2 units to -32 dB (both still met);
+   amp_a's feedback resistors 0.72 um long (RF ~0.1 kohm) took the model's gain at fLO -+ 40 MHz
+   to 7.7 dB. That one is the planted circuit fault on the model now. The loop's offsets ran to
+   fLO - 60.5 MHz, where the board coupling's tail refused a window at ss_cold: now within 57 MHz.
