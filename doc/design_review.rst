@@ -6,8 +6,8 @@ review of the first circuit (DR11-DR18) and of the fixes (DR19-DR23), the four c
 second review of the plan, and the review of the drawn core and of the loop budget (DR24-DR32).
 Each row gives the failing case, its severity, the fix (or the reason for none), the test or run
 that covers it, and its state after the model and the clock generator's flow. Model figures are
-from ``signoff sim signoff/rodeo.toml model --corner C`` of 2026-12-21 (the same code and netlists
-as CI's run I, README). Whole-circuit
+from ``signoff sim signoff/rodeo.toml model --corner C`` of 2026-12-21 (the same model code and
+netlists as CI's run I, README). Whole-circuit
 figures are given extracted (dcore drawn and extracted, the rest schematic: run H, the clean-clone
 CI of b037ff4) and schematic (run G, the CI of 91aa40a, the circuit before the drawn core); block
 figures are schematic from ``signoff sim signoff/rodeo.toml BENCH --corner C`` of 2026-12-21 on the
@@ -265,7 +265,7 @@ margin or a figure of the plan; **low** costs time or a record.
        loop-budget redesign, not yet built
      - ``model`` rows peaking and loop_pm (CI, four corners); the transistor transfer bench is
        not built yet
-     - open: the model peaks 2.6-4.1 dB (pending peaking) with loop_pm 47.1-49.5 deg; in fLO mode
+     - open: the model peaks 2.6-4.1 dB (pending peaking) with loop_pm 47.1-49.4 deg; in fLO mode
        the model's notch is about twice as wide as the transistors' (pending model-follow)
    * - DR25
      - under the -15 dBm blocker the canceler compresses at the slow corners (depth 12-15.5 dB,
@@ -321,4 +321,4 @@ margin or a figure of the plan; **low** costs time or a record.
      - low
      - the plan's bar is a two-sideband peaking margin of <= 1.2 dB; the locked loop_pm stays
      - ``model`` peaking and loop_pm (CI)
-     - as found: the model meets loop_pm (47.1-49.5 deg) while it peaks 2.6-4.1 dB
+     - as found: the model meets loop_pm (47.1-49.4 deg) while it peaks 2.6-4.1 dB

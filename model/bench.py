@@ -129,7 +129,6 @@ def down_params(dn):
     band = (f >= 20e6) & (f <= 150e6)
     for (c, hf), (_, h) in resp.items():
         gains[2 * c + hf] = float(np.mean((h / hd)[band].real))
-    zpk_d = (zpk_d[0], zpk_d[1], zpk_d[2])
     zb = fit.table(dn, "zb", 4)
     zk = []
     for k in range(4):
@@ -156,7 +155,7 @@ def up_params(up, rf, lin):
     g = np.zeros(64)
     for d, _, j, re, _im in gu:
         g[8 * int(j) + int(d)] = re
-        g[8 * int(j) + int(d) + 4] = -re
+        g[8 * int(j) + int(d) + 4] = -re  # phase d + 4: the same cells, switched to the other input
     hu = fit.table(up, "hu", 3)
     zpk_u = fit.fit_checked(hu[:, 0], (hu[:, 1] + 1j * hu[:, 2]) / hu[0, 1], 0, 2, 0.03, "upmix response")
     gudc = fit.table(up, "gudc", 2)

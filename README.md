@@ -75,7 +75,7 @@ corner. Run **H** is the circuit before the model (mapped clock generator, 872 M
 | gain_40m (model) | >= 10 dB | tt 16.5, ss_hot 14.6, ss_cold 14.6, ff_cold 17.6 dB | - | met |
 | peaking (model, both modes) | <= 1.5 dB | tt 4.1, ss_hot 2.6, ss_cold 3.6, ff_cold 4.0 dB | - | missed (pending peaking) |
 | blocker_loss (model) | <= 1 dB | tt 0.19, ss_hot 0.46, ss_cold 0.32, ff_cold 0.19 dB | - | met by the model; the transistors lose 1.28 dB at tt (pending blocker-tt, model-follow) |
-| loop_pm (model) | >= 45 deg | tt 47.1, ss_hot 49.5, ss_cold 48.3, ff_cold 48.5 deg | - | met |
+| loop_pm (model) | >= 45 deg | tt 47.1, ss_hot 49.4, ss_cold 48.3, ff_cold 48.5 deg | - | met |
 | folding (model, 10 samples; stretch -36) | <= -30 dB | worst -55.0 (tt sample 5) dB | - | met, stretch met |
 | model_notch_typ (model, stretch) and goal model_agreement_db | >= 18 dB; within 2 dB | 36.2 dB against 37.6: 1.4 dB | - | met |
 | clkgen_bench, clkgen_reset | 0, 0 | 0, 0 (RTL, mapped and routed) | 0, 0 | met |
@@ -83,7 +83,11 @@ corner. Run **H** is the circuit before the model (mapped clock generator, 872 M
 | retime_margin (project's own row, DR7) | >= 100 ps | tt 203.5, ss_hot 131.7, ss_cold 129.7, ff_cold 128.4 ps (routed) | 237.0, 132.7, 136.6, 152.8 ps (mapped) | met |
 | dcore alone: hr3 (signoff/dcore.toml, own row) | >= 38 dB | tt 43.6, ss_hot 43.4, ss_cold 41.2, ff_cold 43.6 dB | 43.6, 43.4, 41.2, 43.6 dB | met; DRC, LVS, the layout fault: SIGNOFF PASS |
 
-Run **I**: the clean-clone `bash .ci/run` of commit 21f708b (2026-12-21, empty HOME): @RUNI@.
+Run **I**: the clean-clone `bash .ci/run` of commit ec1c1b7 (2026-12-21, empty HOME, alone on the
+machine): `signoff/dcore.toml` SIGNOFF PASS, `signoff/rodeo.toml` SIGNOFF OPEN (20 of 21 spec rows
+passed, peaking open and on `signoff/pending`; goals and the four faults passed), 15 min, exit 0.
+The same code one commit earlier (21f708b) gave the same figures but for loop_pm's last digits, and
+failed only on its planted bb fault (*Design failures met*, "The model" 6).
 Run **H**: the clean-clone CI of b037ff4 (the drawn core, 34 min). Earlier runs B-G are named
 where they are quoted. Faults, all planted in copies and caught in run I: the harmonic transfer
 matrix's swapped k and N (its tests), the clock generator's mode-1 step of 5 (clkgen_bench),
@@ -136,7 +140,7 @@ its phase margin, beside the transistors' centre figure L = off / (on - leak) - 
 | corner | model: L at fLO + 1.95 MHz | model: loop_pm | transistors: L at fLO (run H) |
 |---|---|---|---|
 | tt | 23.3 dB at -79.1 deg | 47.1 deg | 37.9 dB at -45.9 deg |
-| ss_hot | 21.7 dB at -78.7 deg | 49.5 deg | 33.4 dB at -11.1 deg |
+| ss_hot | 21.7 dB at -78.8 deg | 49.4 deg | 33.4 dB at -11.1 deg |
 | ss_cold | 23.1 dB at -72.9 deg | 48.3 deg | 28.6 dB at -13.2 deg |
 | ff_cold | 23.6 dB at -76.8 deg | 48.5 deg | 32.7 dB at -43.4 deg |
 
@@ -305,17 +309,18 @@ up lines' re-timing switches are off (*Design failures met*).
 
 | | budget | measured |
 |---|---|---|
-| MOS of the flattened notch netlist (`make count`) | <= 1 400 | 1 495: clock generator 872, analog core 618 (upmix 251, dcore 155 as extracted and merged, bb 126, bias 29, tia 25, fbgm 17, amp_a 15), fsgen 5: over (pending cost-runtime) |
+| MOS of the flattened notch netlist (`make count`) | <= 1 400 | 1 479: clock generator 856 (routed; 842 mapped), analog core 618 (upmix 251, dcore 155 as extracted and merged, bb 126, bias 29, tia 25, fbgm 17, amp_a 15), fsgen 5: over (pending cost-runtime) |
 | simulated time of a run | <= 500 ns | notch and notch3 480 ns; gain40 544 ns: over (its window holds whole periods of both tones after fs) |
-| one notch run under CI | <= 15 min | run H (extracted, alone on the machine, two runs at once): notch 11.2 / 11.4 / 15.4 / 16.9 min (ss_hot / ss_cold / tt / ff_cold), samples 15.1-15.3, notch3 16.1, gain40 18.4 min; clk_margin 6.2-16.1, stab 0.6-1.2, startup 0.6-0.9 min (from the runs' files); run G (schematic) notch 10.7-17.1, notch3 15.5, gain40 16.6 min: over (pending cost-runtime) |
+| one notch run under CI | <= 15 min | run I: notch 2.6-3.8 min at the corners and samples, notch3 3.7, gain40 4.7 min (`run_minutes`); run H (the mapped clock generator): notch 11.2-16.9, notch3 16.1, gain40 18.4 min |
 
 Every notch, notch3 and gain40 run prints its own `run_minutes` (wall time from the deck written to
 its data written; `benches/dft.py`). The whole-circuit decks use trapezoidal integration, reltol
-1e-3 and KLU (*Design failures met*). The clean-clone CI runs took 40, 32, 27 min (run G) and
-34 min (run H, with the extracted core and dcore's own configuration, 2 min of it) against the 30
-that CI aims at: nine whole-circuit runs of 480-544 ns and four clk_margin runs share the machine's
-cores (pending cost-runtime); the extracted core adds 1 089 wiring capacitors and no MOS, and the
-rp drivers 32 MOS. The first circuit's runs were 368-448 ns and its CI 33 min.
+1e-3 and KLU (*Design failures met*). The runs fell from 11-18 min (run H) to 3-5 min (run I) with
+the clock generator whose registers feed the decoders bit and complement: the mapped netlist's
+decoder inverters and the glitches behind them are gone, and the solver takes far fewer steps
+(not traced further). The clean-clone CI runs took 40, 32, 27 (run G), 34 (run H) and 15 min
+(run I, with the model at four corners and ten seeds, the flow twice and the new faults). The
+first circuit's runs were 368-448 ns and its CI 33 min.
 
 ## Where things are
 
@@ -323,11 +328,11 @@ rp drivers 32 MOS. The first circuit's runs were 368-448 ns and its CI 33 min.
 |---|---|
 | `cells/` | one block a file (hand-written SPICE): `amp_a`, `dcore`, `bb`, `upmix`, `tia`, `fbgm`, `bias`, `fsgen`; `rodeo_core` and `rodeo_top` are wiring that the benches include |
 | `layout/` | `dcore.py`, dcore's layout script (KLayout, the kit's PCells; `make layout` writes build/layout/dcore.gds), and `extract.toml`, the configuration its extraction uses |
-| `rtl/` | the clock generator (`clkgen.sv`), its Yosys script and netlist converter (`rtl/README.md`) |
+| `rtl/` | the clock generator (`clkgen.sv`), its Yosys script and netlist converter, its flow (`flow.sh`, `flow/`: the SDC, the flow's settings, STA and DRC scripts) (`rtl/README.md`) |
 | `benches/` | plain ngspice decks: whole-circuit `notch`, `notch3`, `gain40`, `stab`, `startup` and the design-review runs; block benches; `crossed.toml`; post scripts `dft.py` (coherent DFT, stationarity), `stab.py`, `settle.py` |
-| `model/htm.py` | the harmonic transfer matrix: LO amplitudes, loop sums, rejection, both sidebands |
+| `model/` | the real-number model (`rodeo.sv`, its bench `tb_rodeo.sv`), the command bench that fits it (`bench.py`, `fit.py`) and its block decks (`decks/`); `htm.py`, the harmonic transfer matrix: LO amplitudes, loop sums, rejection, both sidebands |
 | `sizing/` | the gm/ID sweep (`gmid.py`) and its tables (generated, committed) |
 | `signoff/` | the sign-off configurations (`rodeo.toml`, the whole IP; `dcore.toml`, the drawn core), the locked limits and the pending list |
 | `tests/` | pytest tests, the clock generator's benches, test cases, planted faults |
 | `scripts/` | MOS count, the ROT3 sweep, `pex_merge.py` (the extracted core's parallel fingers merged for the benches) |
-| `doc/` | the review table (`design_review.rst`), design failures (`failures.md`), the design note (`design_note.md`), the layout's picture (`dcore_layout.png`, generated by `layout_png.py` beside it: `make png`) |
+| `doc/` | the datasheet (`datasheet.md`), the review table (`design_review.rst`), design failures (`failures.md`), the design note (`design_note.md`), the plots (`transfer.png`, `notch.png`, `blocker.png`, generated by `plots.py` beside them: `make plots`; `dcore_layout.png` by `layout_png.py`: `make png`) |

@@ -8,8 +8,8 @@ it at the output as a current. The notch sits at fLO = fclk/8 (mode 0, 50-62.5 M
 harmonic-rejection mixers (5:7:5), so the notch has no harmonic twins inside the band.
 
 Every figure below names the run that made it and whether it comes from the model, the
-schematic or the extracted layout. Run **I** is the clean-clone CI of commit 21f708b
-(2026-12-21): transistor rows with dcore drawn and extracted, every other analog block its
+schematic or the extracted layout. Run **I** is the clean-clone CI of commit ec1c1b7
+(2026-12-21, SIGNOFF OPEN with only the peaking row open, 15 min): transistor rows with dcore drawn and extracted, every other analog block its
 schematic, the clock generator routed by the stock flow and simulated as kit transistors with its
 extracted wire capacitance; the model's rows from its block decks at the same corners. Other runs
 are named where they are used (the project README lists them).
