@@ -17,7 +17,7 @@ all: netlist layout
 setup: build/.setup
 build/.setup:
 	@mkdir -p build
-	@for t in ngspice yosys iverilog vvp $(SIGNOFF); do command -v $$t >/dev/null || \
+	@for t in ngspice yosys iverilog vvp openroad $(SIGNOFF); do command -v $$t >/dev/null || \
 	  { echo "setup: required tool '$$t' is not on PATH" >&2; exit 1; }; done
 	@$(PYTHON) -c 'import pytest, numpy' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
 	@touch $@

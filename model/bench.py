@@ -327,14 +327,15 @@ def main():
         dn = down_params(data["down"])
         upp = up_params(data["up"], data["rf"], data["lin"])
         write_params(amp, dn, upp, FCLK, work / "params.svh")
-        figs = figures(Model(work, FCLK, {0: rot1, 1: rot3}), FCLK, only_fold=bool(os.environ.get("SIGNOFF_SEED")))
+        model = Model(work, FCLK, {0: rot1, 1: rot3})
+        figs = figures(model, FCLK, only_fold=bool(os.environ.get("SIGNOFF_SEED")))
+        if os.environ.get("MODEL_SWEEP"):
+            rows = blocker_sweep(model, FCLK / 8)
+            (work / "blocker_sweep.csv").write_text("\n".join(rows) + "\n")
     except (FitError, BenchError) as e:
         print(f"model: {e}", file=sys.stderr)
         sys.exit(1)
     figs["amp_fit_err"] = amp_err
-    if os.environ.get("MODEL_SWEEP"):
-        rows = blocker_sweep(Model(work, FCLK, {0: rot1, 1: rot3}), FCLK / 8)
-        (work / "blocker_sweep.csv").write_text("\n".join(rows) + "\n")
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
 
