@@ -180,7 +180,8 @@ margin or a figure of the plan; **low** costs time or a record.
      - ``blocker`` (tt)
      - open: the small tone loses 1.28 dB at tt with the extracted core (schematic 1.24; first
        circuit 2.4; limit 1), depth 27.3 dB at that level (schematic 27.6); four attempts in
-       *Design failures met*, corners redesign 8 and 9 (pending blocker-tt)
+       *Design failures met*, corners redesign 8 and 9 (pending blocker-loss; the other corners:
+       DR25)
    * - DR19
      - split AC-coupled gates on amp_a leave inp's DC to RF (1.2 us)
      - high
@@ -256,7 +257,7 @@ margin or a figure of the plan; **low** costs time or a record.
      - en = 1 from the start and the on window before en = 0 in every notch bench; over 2 us
        (``mm_range``, CI's samples 1-2) the uncorrected pair offsets settle to 3.5 / 12.0 mV (11.3 /
        18.0 mV at 250 ns), inside the pairs' 10 % range of +-70 to +-90 mV (``up_lin``); the
-       blocker's swing on top of them is DR18 (pending blocker-tt)
+       blocker's swing on top of them is DR18 (pending blocker-loss)
    * - DR24
      - the canceler raises the gain it should leave alone: on - off up to +3.2 dB (fLO mode) and
        +5.1 dB (3fLO mode) at tt, +4.2 dB at ff_cold
@@ -272,9 +273,12 @@ margin or a figure of the plan; **low** costs time or a record.
        small-tone loss 1.03-1.41 dB)
      - high
      - the narrow loop of DR24 and upmix's range at 1.08 V: the loop-budget redesign
-     - ``blocker`` (tt, outside CI); ``model`` blocker_loss (CI, four corners)
-     - open (pending blocker-tt, model-follow): the model's depth at that level 23.7-28.4 dB and
-       loss 0.19-0.46 dB do not follow the transistors' at the slow corners
+     - ``blocker`` (four corners, outside CI: tt the project's run, the others the review's, on the
+       circuit of run H); ``model`` blocker_loss (CI, four corners)
+     - open (pending blocker-loss, model-follow): on transistors the loss is 1.28 / 1.14 / 1.41 /
+       1.03 dB (missed at every corner) and the depth 27.3 / 15.5 / 12.0 / 27.6 dB at tt / ss_hot /
+       ss_cold / ff_cold; the bench's -30 dBm small tones compress its reference, so the loss reads
+       small; the model's depth 23.7-28.4 dB and loss 0.19-0.46 dB do not follow
    * - DR26
      - with the canceler on the output carries the loop's harmonic images (7fLO -+ D 18 dB, 5fLO
        -+ D 9 dB under the tones)

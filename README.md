@@ -62,10 +62,10 @@ corner. Run **H** is the circuit before the model (mapped clock generator, 872 M
 
 | row | limit | run I | run H | state |
 |---|---|---|---|---|
-| notch_flo: fLO notch, every corner | >= 18 dB | tt 37.6, ss_hot 33.9, ss_cold 26.4, ff_cold 33.0 dB | 38.0, 33.6, 28.9, 32.8 dB | met |
-| notch_flo_typ: fLO notch at tt | >= 18 dB | 37.6 dB | 38.0 dB | met |
-| notch_flo_mm: fLO notch, CI's 3 mismatch samples | >= 18 dB | 36.0, 37.6, 35.5 dB | 35.3, 37.5, 37.0 dB | met; the leak is listed (leak-mm) |
-| notch_3flo: 3fLO notch at tt (stretch 15) | >= 10 dB | 16.9 dB (ROT3 = 2) | 16.9 dB | met, stretch met |
+| notch_flo: fLO notch, every corner (a -30 dBm tone at fLO; the tone-free output at fLO removed vectorially) | >= 18 dB | tt 37.6, ss_hot 33.9, ss_cold 26.4, ff_cold 33.0 dB | 38.0, 33.6, 28.9, 32.8 dB | met |
+| notch_flo_typ: fLO notch at tt (the same tone) | >= 18 dB | 37.6 dB | 38.0 dB | met |
+| notch_flo_mm: fLO notch, CI's 3 mismatch samples (the same tone) | >= 18 dB | 36.0, 37.6, 35.5 dB | 35.3, 37.5, 37.0 dB | met; the leak is listed (leak-mm) |
+| notch_3flo: 3fLO notch at tt (stretch 15; a -30 dBm tone at 3fLO, the same removal) | >= 10 dB | 16.9 dB (ROT3 = 2) | 16.9 dB | met, stretch met |
 | power at tt | <= 72 mW | 47.2 mW | 47.1 mW | met |
 | gain_40m_typ: gain at fLO +- 40 MHz, tt | >= 10 dB | 16.8 dB | 16.9 dB | met |
 | pm_amp_a | >= 45 deg | tt 105.3, ss_hot 100.8, ss_cold 98.6, ff_cold 107.7 | 105.3, 100.8, 98.6, 107.7 | met |
@@ -74,7 +74,7 @@ corner. Run **H** is the circuit before the model (mapped clock generator, 872 M
 | startup | <= 2000 ns | tt 1290, ss_hot 1862, ss_cold 1575, ff_cold 1028 ns | 1293, 1863, 1580, 1028 ns | met |
 | gain_40m (model) | >= 10 dB | tt 16.5, ss_hot 14.6, ss_cold 14.6, ff_cold 17.6 dB | - | met |
 | peaking (model, both modes) | <= 1.5 dB | tt 4.1, ss_hot 2.6, ss_cold 3.6, ff_cold 4.0 dB | - | missed (pending peaking) |
-| blocker_loss (model) | <= 1 dB | tt 0.19, ss_hot 0.46, ss_cold 0.32, ff_cold 0.19 dB | - | met by the model; the transistors lose 1.28 dB at tt (pending blocker-tt, model-follow) |
+| blocker_loss (model) | <= 1 dB | tt 0.19, ss_hot 0.46, ss_cold 0.32, ff_cold 0.19 dB | - | met by the model; missed on transistors at every corner measured, 1.03-1.41 dB (pending blocker-loss, model-follow) |
 | loop_pm (model) | >= 45 deg | tt 47.1, ss_hot 49.4, ss_cold 48.3, ff_cold 48.5 deg | - | met |
 | folding (model, 10 samples; stretch -36) | <= -30 dB | worst -55.0 (tt sample 5) dB | - | met, stretch met |
 | model_notch_typ (model, stretch) and goal model_agreement_db | >= 18 dB; within 2 dB | 36.2 dB against 37.6: 1.4 dB | - | met |
@@ -112,7 +112,7 @@ At tt, run I (model) against the transistors (run I unless named):
 | fLO notch (the goal model_agreement_db: within 2 dB) | 36.2 dB | 37.6 dB |
 | 3fLO notch | 18.9 dB | 16.9 dB |
 | gain at fLO -+ 40 MHz (the lower) | 16.5 dB | 16.8 dB |
-| blocker bench: small tones' loss at fLO -+ 37.5 MHz, -15 dBm at fLO | 0.08 dB | 1.28 dB (run before the routed clock generator, extracted) |
+| blocker bench: small tones' loss at fLO -+ 37.5 MHz, -15 dBm at fLO | 0.08 dB | 1.28 dB (on b037ff4, the circuit of run H, extracted) |
 | depth at that blocker level | 28.1 dB | 27.3 dB (the same run) |
 
 Transfer, on - off (dB) at offsets (MHz) from the notch, tt, the model's (run I, interpolated on
@@ -221,8 +221,8 @@ that. Only the rows marked extracted were run again on the drawn core.
 
 | run | what | figure |
 |---|---|---|
-| `make blocker` (tt) | -15 dBm blocker at fLO, small tones at fLO -+ 37.5 MHz | loss 1.24 dB (the larger of the two tones'; 0.80 / 1.26 dB at 25 / 100 MHz before the driver change) against 1 dB: missed (pending blocker-tt); notch depth at that level 27.6 dB |
-| `make blocker` (tt), **extracted** (this commit, 2026-12-21) | the same | loss 1.28 dB against 1 dB: missed (pending blocker-tt); notch depth at that level 27.3 dB; 16.0 min |
+| `make blocker` (tt) | -15 dBm blocker at fLO, small tones at fLO -+ 37.5 MHz | loss 1.24 dB (the larger of the two tones'; 0.80 / 1.26 dB at 25 / 100 MHz before the driver change) against 1 dB: missed (pending blocker-loss); notch depth at that level 27.6 dB |
+| `make blocker` (tt), **extracted** (b037ff4, the circuit of run H, 2026-12-21) | the same | loss 1.28 dB against 1 dB: missed (pending blocker-loss; ss_hot / ss_cold / ff_cold 1.14 / 1.41 / 1.03 dB in the review of the drawn core, DR25); notch depth at that level 27.3 dB; 16.0 min |
 | `make gain40_ss_cold` | gain at fLO -+ 40 MHz, ss_cold | 16.2 dB at fLO - 40 MHz, 16.6 at + 40 MHz (the lower: 16.2) |
 | `make gain40_400` (tt) | gain at 10 and 90 MHz, 400 MHz clock | 17.3 dB at 90 MHz, 17.5 dB at 10 MHz (the lower: 17.3) |
 | `make notch3_400` (tt) | 3fLO notch, 400 MHz clock | 16.7 dB (ROT3 = 2; 5fLO spur 3.9 dB above the residual), against 10 + 3 dB of margin: met; at 500 MHz 16.9 dB (run G) |

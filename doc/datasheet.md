@@ -42,15 +42,17 @@ at each corner, its parameters from transistor decks at that corner (model/decks
 
 | row | limit | worst (corner) | source | run | state |
 |---|---|---|---|---|---|
-| notch rejection, fLO mode, every corner | >= 18 dB | 26.4 (ss_cold) | transistors, extracted core | I | met |
-| notch rejection, fLO mode, tt | >= 18 dB | 37.6 dB | transistors, extracted core | I | met |
-| notch rejection, fLO mode, 3 mismatch samples (tt) | >= 18 dB | 35.5 (tt sample 3) | transistors, extracted core | I | met |
-| notch rejection, 3fLO mode, tt | >= 10 dB (stretch 15) | 16.9 dB | transistors, extracted core | I | met (stretch met) |
+| notch rejection, fLO mode, every corner (a -30 dBm tone at fLO; the tone-free output at fLO removed) | >= 18 dB | 26.4 (ss_cold) | transistors, extracted core | I | met |
+| notch rejection, fLO mode, tt (the same tone) | >= 18 dB | 37.6 dB | transistors, extracted core | I | met |
+| notch rejection, fLO mode, 3 mismatch samples (tt; the same tone) | >= 18 dB | 35.5 (tt sample 3) | transistors, extracted core | I | met |
+| notch rejection, 3fLO mode, tt (a -30 dBm tone at 3fLO, the same removal) | >= 10 dB (stretch 15) | 16.9 dB | transistors, extracted core | I | met (stretch met) |
+| the fLO notch's depth under a -15 dBm blocker at fLO (blocker bench) | no row (the notch rows ask 18 dB) | 12.0 (ss_cold); tt 27.3, ss_hot 15.5, ff_cold 27.6 | transistors, extracted core | blocker runs | **fails 18 dB at ss_hot and ss_cold** |
 | power at 1.2 V, tt | <= 72 mW | 47.2 mW | transistors, extracted core | I | met |
 | gain EMF to output at fLO -+ 40 MHz, tt | >= 10 dB | 16.8 dB | transistors, extracted core | I | met |
 | the same, every corner | >= 10 dB | 14.6 (ss_cold) | model | I | met |
 | peaking above canceler-off gain, 0-250 MHz, both modes | <= 1.5 dB | 4.1 (tt) | model | I | **missed** (the loop's delay and bandwidth: pending) |
-| small tone's loss 40 MHz from a -15 dBm blocker | <= 1 dB | 0.46 (ss_hot) | model | I | met by the model; the transistors lose 1.28 dB at tt (37.5 MHz, README): open |
+| small tone's loss 40 MHz from a -15 dBm blocker | <= 1 dB | 0.46 (ss_hot) | model | I | met by the model, which does not follow the transistors here |
+| the same on transistors (blocker bench) | <= 1 dB | 1.41 (ss_cold); tt 1.28, ss_hot 1.14, ff_cold 1.03 | transistors, extracted core | blocker runs | **missed at every corner**; the bench's small tones are -30 dBm at fLO -+ 37.5 MHz and compress the canceler-on reference themselves, so these figures understate a small tone's loss at 40 MHz |
 | loop phase margin, baseband equivalent | >= 45 deg | 47.1 (tt) | model | I | met |
 | harmonic folding into m = 2-6, 10 mismatch samples | <= -30 dB (stretch -36) | -55.0 (tt sample 5) | model | I | met (stretch met) |
 | model's notch against the transistors' (tt) | within 2 dB | 1.4 dB (model 36.2, transistors 37.6) | model and transistors | I | met |
@@ -61,6 +63,11 @@ at each corner, its parameters from transistor decks at that corner (model/decks
 | clock generator: self-checking bench, reset test | 0 failures, 0 unknowns | 0, 0 | RTL, mapped and routed netlists (Icarus) | I | met |
 | clock generator through the stock OpenROAD flow | 0 violations, slack >= 0 | 0 violations; setup 0.096 ns, hold 0.074 ns | routed, slow and fast corners, 5 % derate | I | met |
 | re-timing window at the switch pins (project row, DR7) | >= 100 ps | 128.4 (ff_cold) | routed clock generator as transistors with its loads | I | met |
+
+The blocker runs: the blocker bench (`make blocker`) with dcore extracted, on the circuit of run H
+(commit b037ff4, the clock generator mapped; not rerun on the routed clock generator): tt from the
+project's own run (README, "Design-review runs"), ss_hot, ss_cold and ff_cold from the design
+review of the drawn core (DR25).
 
 ## Modes and the clock range
 
@@ -139,14 +146,15 @@ on the transfer (within 1 dB from 16 to 47 MHz from the notch). It does not foll
 mode, where its notch is about twice as wide (on - off -3.3 dB at fLO + 16 MHz against -0.4 dB,
 -1.9 against +2.2 dB at + 23 MHz), nor under the blocker, where its small tones lose 0.10 dB at
 fLO -+ 37.5 MHz and the transistors' 1.28 dB (tt). Its blocker_loss row is therefore not a
-promise: the transistor blocker bench is the one to trust, and it misses the 1 dB limit.
+promise: the transistor blocker bench is the one to trust, and it misses the 1 dB limit at every
+corner measured (Results).
 
 ## What was not run
 
 - The transistor transfer over 0-250 MHz (on against off) was not built; the peaking row rests on
   the model, which does not follow the transistors in fLO mode (above).
-- The blocker on transistors at ss_hot, ss_cold and ff_cold on this circuit (the review's runs:
-  1.14 / 1.41 / 1.03 dB).
+- The blocker bench with the routed clock generator (the blocker runs, missed at every corner, are
+  on the circuit of run H), and with small tones weaker than -30 dBm or at fLO -+ 40 MHz.
 - fLO-mode notch at 400 MHz on transistors; 3fLO mode at 400 MHz only on the schematic before the
   drawn core.
 - Mismatch draws other than CI's three (the review found one refused as drifting and two at 38.8

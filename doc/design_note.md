@@ -124,7 +124,7 @@ corners redesign 9): 38 % of each cell's current through its switches in place o
 switches, reads 0.80 dB at tt, but with the clock running the up path loses 28 % of g_uu at
 ss_hot (the switch node climbs in the gaps and zero slots, where the clamp takes signal), the
 loop 19.5 dB there, and the wider switches cost the re-timing margin. The range wants the zero
-slots' current dumped at tip's level rather than clamped. Listed (pending blocker-tt).
+slots' current dumped at tip's level rather than clamped. Listed (pending blocker-loss).
 
 ## Leak under mismatch (DR16)
 The tone-free fLO at vout under mismatch comes from each bb pair's differential DC error I_e

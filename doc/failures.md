@@ -167,7 +167,7 @@ showed them. Newest at the end of each block's list.
    shaping at 37.5 MHz, which goes as upmix clips (bb swings ~47 mV). Tried: fbgm at twice the
    width (1.13 dB; its lower output resistance cost 1.5 dB of gain); the tia's RF 0.94 -> 1.4 kohm
    with Z_b 2.2 -> 1.47 kohm (0.85 dB, but loop gain 21.6 dB at ss_cold and notch3 not
-   stationary). Not fixed: pending blocker-tt.
+   stationary). Not fixed: pending blocker-loss.
 9. **upmix's range bought with standing current loses the up path's gain at the slow corners.**
    Fourth attempt at 8 (runs of 2026-12-21, 09:15-10:15, not landed). The cells' range is their
    standing current: the PMOS cascode cuts when a cell's current falls by more than the ~22 %
