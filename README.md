@@ -311,16 +311,21 @@ up lines' re-timing switches are off (*Design failures met*).
 |---|---|---|
 | MOS of the flattened notch netlist (`make count`) | <= 1 400 | 1 479: clock generator 856 (routed; 842 mapped), analog core 618 (upmix 251, dcore 155 as extracted and merged, bb 126, bias 29, tia 25, fbgm 17, amp_a 15), fsgen 5: over (pending cost-runtime) |
 | simulated time of a run | <= 500 ns | notch and notch3 480 ns; gain40 544 ns: over (its window holds whole periods of both tones after fs) |
-| one notch run under CI | <= 15 min | run I: notch 2.6-3.8 min at the corners and samples, notch3 3.7, gain40 4.7 min (`run_minutes`); run H (the mapped clock generator): notch 11.2-16.9, notch3 16.1, gain40 18.4 min |
+| one notch run under CI | <= 15 min | run I: notch 2.6-3.8 min at the corners and samples, notch3 3.7, gain40 4.7 min (`run_minutes`); run M (the same circuit and figures, another day's machine): notch 13.5-20.4, notch3 19.3, gain40 25.5 min: over; run H (the mapped clock generator): notch 11.2-16.9, notch3 16.1, gain40 18.4 min |
 
 Every notch, notch3 and gain40 run prints its own `run_minutes` (wall time from the deck written to
 its data written; `benches/dft.py`). The whole-circuit decks use trapezoidal integration, reltol
 1e-3 and KLU (*Design failures met*). The runs fell from 11-18 min (run H) to 3-5 min (run I) with
 the clock generator whose registers feed the decoders bit and complement: the mapped netlist's
-decoder inverters and the glitches behind them are gone, and the solver takes far fewer steps
-(not traced further). The clean-clone CI runs took 40, 32, 27 (run G), 34 (run H) and 15 min
-(run I, with the model at four corners and ten seeds, the flow twice and the new faults). The
-first circuit's runs were 368-448 ns and its CI 33 min.
+decoder inverters and the glitches behind them are gone, and the solver takes far fewer steps (not
+traced further). The clean-clone CI runs took 40, 32, 27 (run G), 34 (run H) and 15 min (run I,
+with the model at four corners and ten seeds, the flow twice and the new faults). Run **M**, the
+clean-clone CI of 602c06b (2026-12-22, empty HOME, alone on the machine; since run I only records,
+the model bench's single compile and a set-up check), gave run I's figures (every row as the
+results table gives them) and took 61 min: the same decks ran about five times longer on that day's
+machine. On it the notch at tt with its three samples, four runs alone (`signoff sim
+signoff/rodeo.toml notch --corner tt`), took 22.7-23.1 min each. The first circuit's runs were
+368-448 ns and its CI 33 min.
 
 ## Where things are
 
